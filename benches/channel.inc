@@ -1,0 +1,50 @@
+* stimulus and loads around the whole channel
+* A deck that includes this places the channel as xdut and defines the 0/1
+* patterns mclkn (clock), range (1 for gain 8) and txn (transfer), and the
+* photodiode source vpd.
+
+.param tramp=5u tstart=10u period=3.2u thigh=1.645u
+.param vob=0.5 code8=3 code2=1
+.param c8b0={code8-2*floor(code8/2)} c8b1={floor(code8/2)-2*floor(code8/4)}
+.param c8b2={floor(code8/4)-2*floor(code8/8)} c8b3={floor(code8/8)-2*floor(code8/16)}
+.param c2b0={code2-2*floor(code2/2)} c2b1={floor(code2/2)-2*floor(code2/4)}
+.param c2b2={floor(code2/4)-2*floor(code2/8)} c2b3={floor(code2/8)-2*floor(code2/16)}
+
+* supplies: channel, pixel drain (the column current) and pixel pulse level
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vpixel vpixd 0 pwl(0 0 {tramp} {vpix})
+vpulse vpixp 0 pwl(0 0 {tramp} {vpix})
+iref vdd iref pwl(0 0 {tramp} 5u)
+vbase vobs 0 {vob}
+rbase vobs vob 1k noisy=0
+bhalf half 0 v=v(vdd)/2
+
+* clock and pins from the channel's logic supply, through 1 kOhm
+bmclk mclks 0 v=v(vdd)*v(mclkn)
+rmclk mclks mclk 1k
+bg8 g8s 0 v=v(vdd)*v(range)
+rg8 g8s g8 1k
+ba0 a0s 0 v=v(vdd)*(v(range)*c8b0+(1-v(range))*c2b0)
+ba1 a1s 0 v=v(vdd)*(v(range)*c8b1+(1-v(range))*c2b1)
+ba2 a2s 0 v=v(vdd)*(v(range)*c8b2+(1-v(range))*c2b2)
+ba3 a3s 0 v=v(vdd)*(v(range)*c8b3+(1-v(range))*c2b3)
+ra0 a0s a0 1k
+ra1 a1s a1 1k
+ra2 a2s a2 1k
+ra3 a3s a3 1k
+
+* pixel pulses at the pixel supply level, through 1 kOhm with 5 ns edges
+vrstn rstn 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
+brst rsts 0 v=v(vpixp)*v(rstn)
+rrst rsts rst 1k
+btx txs 0 v=v(vpixp)*v(txn)
+rtx txs tx 1k
+rsel vpixp sel 1k
+
+* photodiode: its capacitance held at the level its charge leaves
+rpd pds pd 100k noisy=0
+cpd pd 0 10f
+
+xpix vpixd rst tx sel pd col 0 pixel4t
+xcolwire col 0 cparasitic C=2p
+xadc sample 0 cap_cmim w=25.8u l=25.8u

@@ -1,0 +1,81 @@
+hazel_column gain in both ranges, from two column levels each
+* cycles 1 and 2 are gain 8 at 0.03 and 0.22 V, cycles 3 and 4 gain 2 at
+* 0.1 V and the whole 0.6 V full scale (asked for 0.605 V, so that a small
+* calibration error still reaches it)
+.include channel.inc
+.include ../spice/channel.spice
+.csparam tstart={tstart} thigh={thigh} period={period}
+xdut vdd 0 col vob iref mclk g8 a3 a2 a1 a0 out sample hazel_column
+vmclkn mclkn 0 pulse(0 1 {tstart} 5n 5n {thigh} {period})
+vtxn txn 0 pulse(0 1 {tstart+thigh+50n} 5n 5n 120n {period})
+vrange range 0 pwl(0 1 {tstart+3*period+50n} 1 {tstart+3*period+55n} 0)
+vpd pds 0 2
+
+.control
+save v(col) v(sample) v(vob) v(out) v(xdut.p1e) v(xdut.p2) v(half) v(xpix.fd) v(xdut.xcore.xamp.sum)
+let drop = vector(4)
+let drop[0] = 0.03
+let drop[1] = 0.22
+let drop[2] = 0.1
+let drop[3] = 0.605
+* calibration: at cycle 0's sampling edge the floating diffusion's reset
+* level is read and the photodiode set 0.2 V below it; at the end of cycle 0
+* the source follower's gain is read, and every later cycle's photodiode
+* level is set for its column drop
+let tcal = tstart + thigh
+let tgain = tstart + period - 20n
+stop when time = $&tcal
+stop when time = $&tgain
+tran 1n {tstart+5*period+0.5u}
+let fd0 = v(xpix.fd)[length(time)-1]
+let col0 = v(col)[length(time)-1]
+let first = vector(4)
+let first[0] = tstart + thigh + 10n
+let first[1] = fd0 - 0.2
+let first[2] = tstart + period
+let first[3] = fd0 - 0.2
+alter @vpd[pwl] = first
+resume
+let sfgain = (col0 - v(col)[length(time)-1]) / (fd0 - v(xpix.fd)[length(time)-1])
+echo "sf_gain = $&sfgain"
+let levels = vector(4*length(drop))
+let k = 0
+while k < length(drop)
+  let levels[4*k] = tstart + (k+1)*period + 0.2u
+  let levels[4*k+1] = fd0 - drop[k]/sfgain
+  let levels[4*k+2] = tstart + (k+1)*period + 0.21u
+  let levels[4*k+3] = fd0 - drop[k]/sfgain
+  let k = k + 1
+end
+alter @vpd[pwl] = levels
+resume
+
+let k = 1
+while k < 5
+  let tsearch = tstart + k*period + 1u
+  meas tran te when v(xdut.p1e)=v(half) fall=1 td=$&tsearch
+  meas tran ts when v(xdut.p2)=v(half) fall=1 td=$&te
+  let thold = ts + 0.2u
+  meas tran vr find v(col) at=$&te
+  meas tran vs find v(col) at=$&ts
+  meas tran held find v(sample) at=$&thold
+  meas tran base find v(vob) at=$&ts
+  echo "reset_$&k = $&vr"
+  echo "signal_$&k = $&vs"
+  echo "held_$&k = $&held"
+  echo "baseline_$&k = $&base"
+  let tlate = ts - 5n
+  let tmid = ts - 0.2u
+  let tearly = ts - 0.4u
+  meas tran sumend find v(xdut.xcore.xamp.sum) at=$&tlate
+  meas tran outend find v(out) at=$&tlate
+  meas tran outmid find v(out) at=$&tmid
+  meas tran outearly find v(out) at=$&tearly
+  echo "sum_end_$&k = $&sumend"
+  echo "out_end_$&k = $&outend"
+  echo "out_mid_$&k = $&outmid"
+  echo "out_early_$&k = $&outearly"
+  let k = k + 1
+end
+.endc
+.end

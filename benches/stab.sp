@@ -1,0 +1,119 @@
+hazel_column loop stability and closed-loop flatness
+* Middlebrook double injection at A1's output (its reset loop) and at A2's
+* output (its reset loop, and in amplify the composite loop, which all passes
+* there). Static phases come from the real clock generator with MCLK held.
+* The transfer gate is held on with the photodiode at a fixed level, so the
+* floating diffusion has a DC path and the column a defined level.
+
+.include channel.inc
+.include probed.inc
+.csparam tstart={tstart} thigh={thigh} period={period}
+
+xdut vdd 0 colch vob iref mclk g8 a3 a2 a1 a0 out sample hazel_column_probed
+vcolac colch col dc 0 ac 0 pwl(0 0 {tstart+period+thigh+0.3u} 0 {tstart+period+thigh+0.305u} -10m
++ {tstart+2*period+0.1u} -10m {tstart+2*period+0.105u} 0
++ {tstart+2*period+thigh+0.3u} 0 {tstart+2*period+thigh+0.305u} -10m)
+vmclkn mclkn 0 dc 1 pulse(0 1 {tstart} 5n 5n {thigh} {period})
+vrange range 0 dc 1 pwl(0 1 {tstart+2*period+50n} 1 {tstart+2*period+55n} 0)
+vtxn txn 0 dc 1
+vpd pds 0 {vpix-1.1}
+
+.control
+save v(out) v(vob) v(colch) v(xdut.xcore.xamp.sum) v(xdut.xcore.xamp.out1) v(xdut.xcore.xamp.x)
+tran 2n {tstart+3*period}
+
+* amplify-phase values of the clocked channel, dark, at the end of cycle 0
+let tdark = tstart + period - 50n
+meas tran sum_tran find v(xdut.xcore.xamp.sum) at=$&tdark
+meas tran vob_tran find v(vob) at=$&tdark
+meas tran out1_tran find v(xdut.xcore.xamp.out1) at=$&tdark
+meas tran x_tran find v(xdut.xcore.xamp.x) at=$&tdark
+meas tran out_tran find v(out) at=$&tdark
+
+* small column steps: gain 8 in cycle 1, gain 2 in cycle 2
+let k = 1
+while k < 3
+  let tstep = tstart + k*period + thigh + 0.3u
+  let tfinal = tstart + (k+1)*period - 20n
+  meas tran before find v(out) at=$&tstep
+  meas tran final find v(out) at=$&tfinal
+  meas tran peak max v(out) from=$&tstep to=$&tfinal
+  echo "step_before_$&k = $&before"
+  echo "step_final_$&k = $&final"
+  echo "step_peak_$&k = $&peak"
+  let k = k + 1
+end
+
+* reset phase: A1 loop (plots ac1, ac2) and A2 loop (ac3, ac4)
+alter vmclkn dc = 1
+alter vrange dc = 1
+alter @v.xdut.xcore.xamp.vprobe1[acmag] = 1
+ac dec 20 1k 1g
+alter @v.xdut.xcore.xamp.vprobe1[acmag] = 0
+alter @i.xdut.xcore.xamp.iprobe1[acmag] = 1
+ac dec 20 1k 1g
+alter @i.xdut.xcore.xamp.iprobe1[acmag] = 0
+let tv = -ac1.v(xdut.xcore.xamp.out1a)/ac1.v(xdut.xcore.xamp.out1)
+let ti = ac2.i(v.xdut.xcore.xamp.vprobe1)/(1 - ac2.i(v.xdut.xcore.xamp.vprobe1))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_a1.txt db(loop) cph(loop)*180/pi
+
+alter @v.xdut.xcore.xamp.vprobe2[acmag] = 1
+ac dec 20 1k 1g
+alter @v.xdut.xcore.xamp.vprobe2[acmag] = 0
+alter @i.xdut.xcore.xamp.iprobe2[acmag] = 1
+ac dec 20 1k 1g
+alter @i.xdut.xcore.xamp.iprobe2[acmag] = 0
+let tv = -ac3.v(xdut.xcore.xamp.outa)/ac3.v(out)
+let ti = ac4.i(v.xdut.xcore.xamp.vprobe2)/(1 - ac4.i(v.xdut.xcore.xamp.vprobe2))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_a2.txt db(loop) cph(loop)*180/pi
+
+* amplify phase at gain 8 (ac5 to ac7), then gain 2 (ac8 to ac10)
+alter vmclkn dc = 0
+op
+print v(xdut.xcore.xamp.sum) v(vob) v(xdut.xcore.xamp.out1) v(xdut.xcore.xamp.x) v(out)
+let sum_op8 = v(xdut.xcore.xamp.sum) - v(vob)
+let out1_op8 = v(xdut.xcore.xamp.out1)
+let x_op8 = v(xdut.xcore.xamp.x)
+let out_op8 = v(out)
+print sum_op8 out1_op8 x_op8 out_op8
+alter @v.xdut.xcore.xamp.vprobe2[acmag] = 1
+ac dec 20 1k 1g
+alter @v.xdut.xcore.xamp.vprobe2[acmag] = 0
+alter @i.xdut.xcore.xamp.iprobe2[acmag] = 1
+ac dec 20 1k 1g
+alter @i.xdut.xcore.xamp.iprobe2[acmag] = 0
+let tv = -ac5.v(xdut.xcore.xamp.outa)/ac5.v(out)
+let ti = ac6.i(v.xdut.xcore.xamp.vprobe2)/(1 - ac6.i(v.xdut.xcore.xamp.vprobe2))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_g8.txt db(loop) cph(loop)*180/pi
+alter vcolac acmag = 1
+ac dec 20 1k 1g
+alter vcolac acmag = 0
+let closed = v(out)/v(colch)
+wrdata closed_g8.txt db(closed) cph(closed)*180/pi
+
+alter vrange dc = 0
+op
+let sum_op2 = v(xdut.xcore.xamp.sum) - v(vob)
+let out1_op2 = v(xdut.xcore.xamp.out1)
+let x_op2 = v(xdut.xcore.xamp.x)
+let out_op2 = v(out)
+print sum_op2 out1_op2 x_op2 out_op2
+alter @v.xdut.xcore.xamp.vprobe2[acmag] = 1
+ac dec 20 1k 1g
+alter @v.xdut.xcore.xamp.vprobe2[acmag] = 0
+alter @i.xdut.xcore.xamp.iprobe2[acmag] = 1
+ac dec 20 1k 1g
+alter @i.xdut.xcore.xamp.iprobe2[acmag] = 0
+let tv = -ac8.v(xdut.xcore.xamp.outa)/ac8.v(out)
+let ti = ac9.i(v.xdut.xcore.xamp.vprobe2)/(1 - ac9.i(v.xdut.xcore.xamp.vprobe2))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_g2.txt db(loop) cph(loop)*180/pi
+alter vcolac acmag = 1
+ac dec 20 1k 1g
+let closed = v(out)/v(colch)
+wrdata closed_g2.txt db(closed) cph(closed)*180/pi
+.endc
+.end

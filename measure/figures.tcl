@@ -1,0 +1,207 @@
+package provide hazel_figures 1.0
+package require hazel_measure
+
+namespace eval figures {}
+
+# ideal held output: the baseline plus the gain times the column-line difference
+proc figures::error_pct_fs {held baseline gain reset signal fullscale} {
+    expr {100.0 * ($held - ($baseline + $gain * ($reset - $signal))) / $fullscale}
+}
+
+proc figures::fullscale {gain} {
+    switch -- $gain {
+        8 { return 2.0 }
+        2 { return 1.2 }
+        default { error "no full scale for gain $gain" }
+    }
+}
+
+proc figures::cycle_names {cycles} {
+    set names {}
+    foreach cycle $cycles {
+        lappend names reset_$cycle signal_$cycle held_$cycle baseline_$cycle
+    }
+    return $names
+}
+
+# func: one judged cycle a gain, errors in % of that range's full scale
+proc figures::func {raw gains} {
+    set result [dict create]
+    set errors {}
+    set cycle 1
+    foreach gain $gains {
+        set error [error_pct_fs [dict get $raw held_$cycle] [dict get $raw baseline_$cycle] $gain \
+                       [dict get $raw reset_$cycle] [dict get $raw signal_$cycle] [fullscale $gain]]
+        dict set result err${cycle}_pct_fs $error
+        dict set result out${cycle}_v [dict get $raw held_$cycle]
+        lappend errors $error
+        incr cycle
+    }
+    dict set result err_pct_fs [expr {abs([measure::worst $errors magnitude])}]
+    dict set result idd_ua [expr {-1e6 * ([dict get $raw ichannel] + [dict get $raw icolumn])}]
+    return $result
+}
+
+# residue of a geometric approach from three equally spaced samples: what is
+# still to come after the last one. Where the steps do not shrink, the last
+# step is returned as the residue's size, sign kept.
+proc figures::residue {early mid late} {
+    set first [expr {$mid - $early}]
+    set last [expr {$late - $mid}]
+    if {$first == 0} {
+        return $last
+    }
+    set ratio [expr {$last / $first}]
+    if {$ratio <= 0 || $ratio >= 1} {
+        return $last
+    }
+    return [expr {$last * $ratio / (1.0 - $ratio)}]
+}
+
+# gain: two levels a range; the error terms are shares of the gain in %
+proc figures::gain {raw ranges} {
+    set result [dict create]
+    foreach {name gain noise_gain low high} $ranges {
+        foreach cycle [list $low $high] {
+            set drop($cycle) [expr {[dict get $raw reset_$cycle] - [dict get $raw signal_$cycle]}]
+            set held($cycle) [dict get $raw held_$cycle]
+            set out($cycle) [dict get $raw out_end_$cycle]
+            set residue($cycle) [residue [dict get $raw out_early_$cycle] [dict get $raw out_mid_$cycle] $out($cycle)]
+            set injection($cycle) [expr {$held($cycle) - $out($cycle)}]
+        }
+        if {$drop($high) == $drop($low)} {
+            error "the two levels of $name gave one column difference"
+        }
+        set measured [expr {($held($high) - $held($low)) / ($drop($high) - $drop($low))}]
+        set swing [expr {$out($high) - $out($low)}]
+        dict set result ${name}_err_pct [expr {100.0 * ($measured / $gain - 1.0)}]
+        dict set result ${name}_gain $measured
+        dict set result ${name}_loop_pct [expr {100.0 * $noise_gain * ([dict get $raw sum_end_$high] - [dict get $raw sum_end_$low]) / $swing}]
+        dict set result ${name}_residue_pct [expr {-100.0 * ($residue($high) - $residue($low)) / $swing}]
+        dict set result ${name}_injection_pct [expr {100.0 * ($injection($high) - $injection($low)) / $swing}]
+        dict set result ${name}_col_high_v $drop($high)
+        if {$gain == 8} {
+            dict set result offset8_mv [expr {1e3 * ($held($low) - [dict get $raw baseline_$low] - $measured * $drop($low))}]
+        }
+    }
+    return $result
+}
+
+# inl: every cycle's held output against its column difference
+proc figures::inl {raw cycles fullscale} {
+    set x {}
+    set y {}
+    foreach cycle $cycles {
+        lappend x [expr {[dict get $raw reset_$cycle] - [dict get $raw signal_$cycle]}]
+        lappend y [dict get $raw held_$cycle]
+    }
+    dict create inl8_pct_fs [measure::inl_pct_fs $x $y $fullscale] \
+        out_low_v [lindex $y 0] out_high_v [lindex $y end]
+}
+
+# supply: the same column signal at the low and the high supply
+proc figures::supply {raw low high vlow vhigh} {
+    foreach {cycle volts} [list $low $vlow $high $vhigh] {
+        if {abs([dict get $raw supply_$cycle] - $volts) > 0.01} {
+            error "cycle $cycle ran at [dict get $raw supply_$cycle] V, not $volts V"
+        }
+    }
+    set dlow [expr {[dict get $raw reset_$low] - [dict get $raw signal_$low]}]
+    set dhigh [expr {[dict get $raw reset_$high] - [dict get $raw signal_$high]}]
+    dict create shift8_mv [expr {1e3 * abs([dict get $raw held_$high] - [dict get $raw held_$low])}] \
+        col_low_v $dlow col_high_v $dhigh col_match_pct [expr {100.0 * abs($dhigh - $dlow) / $dlow}]
+}
+
+# settle: each step's final value is the long phase's, moved by the gain times
+# the difference of its column signal from the long phase's
+proc figures::settle {raw table steps gain band} {
+    set times [measure::column $table 0]
+    set values [measure::column $table 1]
+    set long_drop [expr {[dict get $raw long_reset] - [dict get $raw long_signal]}]
+    set result [dict create]
+    set worst {}
+    set lowest {}
+    foreach step $steps {
+        set drop [expr {[dict get $raw reset_$step] - [dict get $raw signal_$step]}]
+        set final [expr {[dict get $raw long_final] + $gain * ($drop - $long_drop)}]
+        set start [dict get $raw p2_rise_$step]
+        set stop [dict get $raw p2_fall_$step]
+        set window_times {}
+        set window_values {}
+        foreach t $times v $values {
+            if {$t >= $start && $t <= $stop} {
+                lappend window_times $t
+                lappend window_values $v
+            }
+        }
+        set time [expr {1e6 * [measure::settle_time $window_times $window_values $start $final $band]}]
+        dict set result settle${step}_us $time
+        lappend worst $time
+        lappend lowest [dict get $raw out_tx_min_$step]
+    }
+    dict set result settle8_us [measure::worst $worst]
+    dict set result out_tx_min_v [expr {-[measure::worst [lmap v $lowest {expr {-$v}}]]}]
+    return $result
+}
+
+# stab: loop gains (dB, degrees) and closed-loop responses from wrdata tables
+proc figures::margin {table} {
+    measure::phase_margin [measure::column $table 0] [measure::column $table 1] [measure::column $table 3]
+}
+
+proc figures::overshoot_pct {before final peak} {
+    if {$final == $before} {
+        error "the step moved nothing"
+    }
+    expr {100.0 * ($peak - $final) / ($final - $before)}
+}
+
+# DC-path check: operating-point values against the clocked transient's
+proc figures::op_deviations {raw suffixes} {
+    set result [dict create]
+    set reference [dict create sum [expr {[dict get $raw sum_tran] - [dict get $raw vob_tran]}] \
+                       out1 [dict get $raw out1_tran] x [dict get $raw x_tran] out [dict get $raw out_tran]]
+    dict for {node value} $reference {
+        set deviations {}
+        foreach suffix $suffixes {
+            lappend deviations [expr {1e3 * abs([dict get $raw ${node}_op$suffix] - $value)}]
+        }
+        dict set result ${node}_op_dev_mv [measure::worst $deviations]
+    }
+    return $result
+}
+
+# noise: input-referred terms in uV rms; every density is integrated from the
+# first point of its sweep to fmax
+proc figures::noise {tables gain noise_gain fmax} {
+    foreach name {sum col cfb sample} {
+        set table [dict get $tables $name]
+        set rms($name) [measure::integrate_noise [measure::column $table 0] [measure::column $table 1] $fmax]
+    }
+    set terms [dict create \
+        amplify_uv [expr {1e6 * $rms(sample) / $gain}] \
+        reset_sum_uv [expr {1e6 * $rms(sum) * $noise_gain / $gain}] \
+        reset_col_uv [expr {1e6 * $rms(col)}] \
+        reset_cfb_uv [expr {1e6 * $rms(cfb) / $gain}]]
+    dict set terms noise8_uv [measure::rss [dict values $terms]]
+    return $terms
+}
+
+# maximally flat alpha of the composite from single-pole op-amps:
+# w0 = sqrt(w1 w2 / N), Q = (1 + alpha) sqrt(w1 / (N w2)), flat at Q = 1/sqrt(2)
+proc figures::flat_alpha {w1 w2 noise_gain} {
+    if {$w1 <= 0 || $w2 <= 0 || $noise_gain < 1} {
+        error "alpha needs positive unity-gain frequencies and a noise gain of 1 or more"
+    }
+    expr {sqrt($noise_gain * $w2 / (2.0 * $w1)) - 1.0}
+}
+
+proc figures::composite_q {alpha w1 w2 noise_gain} {
+    expr {(1.0 + $alpha) * sqrt($w1 / ($noise_gain * $w2))}
+}
+
+# the pin code whose alpha (1 + code) lies nearest
+proc figures::alpha_code {alpha} {
+    set code [expr {int(round($alpha)) - 1}]
+    expr {min(15, max(0, $code))}
+}

@@ -1,0 +1,91 @@
+# figures of one bench run, from the files that its deck wrote in SIGNOFF_DIR
+lappend auto_path [file dirname [file normalize [info script]]]
+package require hazel_figures
+
+proc emit {values} {
+    dict for {name value} $values {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+proc run_file {name} {
+    file join $::env(SIGNOFF_DIR) $name
+}
+
+set bench [lindex $argv 0]
+if {![info exists env(SIGNOFF_DIR)]} {
+    error "SIGNOFF_DIR is not set"
+}
+set log [run_file run.log]
+
+switch -- $bench {
+    func {
+        set raw [measure::read_log $log [list {*}[figures::cycle_names {1 2 3}] ichannel icolumn]]
+        emit [figures::func $raw {8 2 8}]
+    }
+    gain {
+        set names [figures::cycle_names {1 2 3 4}]
+        foreach cycle {1 2 3 4} {
+            lappend names sum_end_$cycle out_end_$cycle out_mid_$cycle out_early_$cycle
+        }
+        # range, nominal gain, noise gain of the plan (SUM parasitic included), low and high cycle
+        emit [figures::gain [measure::read_log $log $names] {g8 8 9.2 1 2 g2 2 3.07 3 4}]
+    }
+    inl {
+        set cycles {}
+        for {set cycle 1} {$cycle <= 17} {incr cycle} {
+            lappend cycles $cycle
+        }
+        emit [figures::inl [measure::read_log $log [figures::cycle_names $cycles]] $cycles 2.0]
+    }
+    supply {
+        set names [figures::cycle_names {1 4}]
+        lappend names supply_1 supply_4
+        emit [figures::supply [measure::read_log $log $names] 1 4 3.0 3.6]
+    }
+    settle {
+        set names {long_reset long_signal long_final}
+        foreach step {2 4} {
+            lappend names p2_rise_$step p2_fall_$step reset_$step signal_$step out_tx_min_$step
+        }
+        set raw [measure::read_log $log $names]
+        emit [figures::settle $raw [measure::read_table [run_file settle_out.txt] 2] {2 4} 8.0 1e-3]
+    }
+    stab {
+        set names {sum_tran vob_tran out1_tran x_tran out_tran}
+        foreach suffix {8 2} {
+            lappend names sum_op$suffix out1_op$suffix x_op$suffix out_op$suffix
+        }
+        foreach step {1 2} {
+            lappend names step_before_$step step_final_$step step_peak_$step
+        }
+        set raw [measure::read_log $log $names]
+        set result [dict create]
+        foreach {figure file} {a1_pm_deg loop_a1 a2_pm_deg loop_a2 g8_pm_deg loop_g8 g2_pm_deg loop_g2} {
+            dict set result $figure [figures::margin [measure::read_table [run_file $file.txt] 4]]
+        }
+        foreach {figure file} {g8_peak_db closed_g8 g2_peak_db closed_g2} {
+            dict set result $figure [measure::peaking_db [measure::column [measure::read_table [run_file $file.txt] 4] 1]]
+        }
+        foreach {figure step} {g8_overshoot_pct 1 g2_overshoot_pct 2} {
+            dict set result $figure [figures::overshoot_pct [dict get $raw step_before_$step] \
+                                         [dict get $raw step_final_$step] [dict get $raw step_peak_$step]]
+        }
+        emit [dict merge $result [figures::op_deviations $raw {8 2}]]
+    }
+    noise {
+        set raw [measure::read_log $log {sum_tran vob_tran out1_tran x_tran out_tran sum_op out1_op x_op out_op}]
+        set tables [dict create]
+        foreach name {sum col cfb sample} {
+            dict set tables $name [measure::read_table [run_file noise_$name.txt] 2]
+        }
+        # gain 8, noise gain 9.2 (plan, SUM parasitic included), to the sweep's end
+        set result [figures::noise $tables 8.0 9.2 1e9]
+        dict set result ktc_sum_uv [expr {1e6 * [measure::ktc 2.3e-12 $env(SIGNOFF_TEMP)] * 9.2 / 8.0}]
+        dict set result ktc_adc_uv [expr {1e6 * [measure::ktc 1e-12 $env(SIGNOFF_TEMP)] / 8.0}]
+        emit [dict merge $result [figures::op_deviations $raw {""}]]
+    }
+    default {
+        error "no figures for bench '$bench'"
+    }
+}
