@@ -34,8 +34,11 @@ ra2 a2s a2 1k
 ra3 a3s a3 1k
 
 * pixel pulses at the pixel supply level, through 1 kOhm with 5 ns edges
+* RST also holds the floating diffusion through the supply ramp, which would
+* otherwise couple it above its soft-reset level
 vrstn rstn 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
-brst rsts 0 v=v(vpixp)*v(rstn)
+vrsthold rsthold 0 pwl(0 1 {tramp+1u} 1 {tramp+1.005u} 0)
+brst rsts 0 v=v(vpixp)*max(v(rstn),v(rsthold))
 rrst rsts rst 1k
 btx txs 0 v=v(vpixp)*v(txn)
 rtx txs tx 1k

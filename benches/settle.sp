@@ -20,37 +20,48 @@ let drop[1] = 0.125
 let drop[2] = 0.25
 let drop[3] = 0.125
 let drop[4] = 0.125
-* calibration: at cycle 0's sampling edge the floating diffusion's reset
-* level is read and the photodiode set 0.2 V below it; at the end of cycle 0
-* the source follower's gain is read, and every later cycle's photodiode
-* level is set for its column drop
-let tcal = tstart + thigh
-let tgain = tstart + period - 20n
-stop when time = $&tcal
-stop when time = $&tgain
-tran 1n {tstart+5*period+thigh+6u}
-let fd0 = v(xpix.fd)[length(time)-1]
-let col0 = v(col)[length(time)-1]
-let first = vector(4)
-let first[0] = tstart + thigh + 10n
-let first[1] = fd0 - 0.2
-let first[2] = tstart + period
-let first[3] = fd0 - 0.2
-alter @vpd[pwl] = first
-resume
-let sfgain = (col0 - v(col)[length(time)-1]) / (fd0 - v(xpix.fd)[length(time)-1])
-echo "sf_gain = $&sfgain"
-let levels = vector(4*length(drop))
+* photodiode levels: at each cycle's sampling edge the floating diffusion's
+* reset level is read, because a soft reset depends on the previous signal,
+* and the photodiode is set below it for that cycle's column drop. Cycle 0
+* steps it 0.2 V to read the source follower's gain.
+let ncycles = length(drop) + 1
 let k = 0
-while k < length(drop)
-  let levels[4*k] = tstart + (k+1)*period + 0.2u
-  let levels[4*k+1] = fd0 - drop[k]/sfgain
-  let levels[4*k+2] = tstart + (k+1)*period + 0.21u
-  let levels[4*k+3] = fd0 - drop[k]/sfgain
+while k < ncycles
+  let tk = tstart + k*period + thigh
+  stop when time = $&tk
   let k = k + 1
 end
-alter @vpd[pwl] = levels
-resume
+let tgain = tstart + period - 20n
+stop when time = $&tgain
+tran 1n {tstart+5*period+thigh+6u}
+let levels = vector(4*ncycles)
+let sfgain = 0.8
+let k = 0
+while k < ncycles
+  let fd = v(xpix.fd)[length(time)-1]
+  if k = 0
+    let col0 = v(col)[length(time)-1]
+    let step = 0.2
+  else
+    let step = drop[k-1]/sfgain
+  end
+  let j = k
+  while j < ncycles
+    let levels[4*j] = tstart + j*period + thigh + 10n
+    let levels[4*j+1] = fd - step
+    let levels[4*j+2] = tstart + (j+1)*period
+    let levels[4*j+3] = fd - step
+    let j = j + 1
+  end
+  alter @vpd[pwl] = levels
+  resume
+  if k = 0
+    let sfgain = (col0 - v(col)[length(time)-1]) / (fd - v(xpix.fd)[length(time)-1])
+    echo "sf_gain = $&sfgain"
+    resume
+  end
+  let k = k + 1
+end
 
 * the long amplify phase
 let tsearch = tstart + 5*period + 1u

@@ -80,6 +80,7 @@ proc figures::gain {raw ranges} {
         dict set result ${name}_residue_pct [expr {-100.0 * ($residue($high) - $residue($low)) / $swing}]
         dict set result ${name}_injection_pct [expr {100.0 * ($injection($high) - $injection($low)) / $swing}]
         dict set result ${name}_col_high_v $drop($high)
+        dict set result ${name}_sink_margin_mv [expr {1e3 * ([dict get $raw signal_$high] - [dict get $raw sink_vdsat_$high])}]
         if {$gain == 8} {
             dict set result offset8_mv [expr {1e3 * ($held($low) - [dict get $raw baseline_$low] - $measured * $drop($low))}]
         }

@@ -26,7 +26,7 @@ switch -- $bench {
     gain {
         set names [figures::cycle_names {1 2 3 4}]
         foreach cycle {1 2 3 4} {
-            lappend names sum_end_$cycle out_end_$cycle out_mid_$cycle out_early_$cycle
+            lappend names sum_end_$cycle out_end_$cycle out_mid_$cycle out_early_$cycle sink_vdsat_$cycle
         }
         # range, nominal gain, noise gain of the plan (SUM parasitic included), low and high cycle
         emit [figures::gain [measure::read_log $log $names] {g8 8 9.2 1 2 g2 2 3.07 3 4}]

@@ -54,6 +54,7 @@ proc gain_raw {g8 g2} {
         dict set raw out_mid_$cycle $out
         dict set raw out_early_$cycle $out
         dict set raw sum_end_$cycle 0.5
+        dict set raw sink_vdsat_$cycle 0.1
     }
     return $raw
 }
@@ -61,8 +62,9 @@ proc gain_raw {g8 g2} {
 test gain-known {a gain of 7.96 is 0.5% low, and the offset is the intercept} -body {
     set result [figures::gain [gain_raw 7.96 2.01] {g8 8 9.2 1 2 g2 2 3.07 3 4}]
     list [near [dict get $result g8_err_pct] -0.5 1e-9] [near [dict get $result g2_err_pct] 0.5 1e-9] \
-        [near [dict get $result offset8_mv] 2.0 1e-6] [near [dict get $result g2_col_high_v] 0.6 1e-12]
-} -result {1 1 1 1}
+        [near [dict get $result offset8_mv] 2.0 1e-6] [near [dict get $result g2_col_high_v] 0.6 1e-12] \
+        [near [dict get $result g2_sink_margin_mv] 300.0 1e-6]
+} -result {1 1 1 1 1}
 
 test gain-loop-term {SUM falling 1 mV over a 1.52 V swing at noise gain 9.2} -body {
     set raw [gain_raw 8 2]
