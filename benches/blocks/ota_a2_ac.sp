@@ -34,6 +34,11 @@ ldchi fbshi innhi 1g
 cdchi innhi 0 1
 clhi outhi 0 1.7p
 
+* unity-gain follower at the low end of the input range, for the common-mode error
+vinbuf inbuf 0 dc 0.5 ac 1
+xbuf inbuf outbuf outbuf vbp vbpc vdd 0 ota_a2
+clbuf outbuf 0 1.7p
+
 * reset loop, out onto x through the 2 kOhm switch, divider and wiring on x
 * vinj and iinj break the loop at the inn gate for a middlebrook measurement
 vmeas vdd vddr 0
@@ -69,6 +74,10 @@ meas ac ph1hi find gphhi at=ugfhi
 let pm_lo_deg = 180 + ph1lo
 let pm_hi_deg = 180 + ph1hi
 print ugf_mhz pm_deg p2_mhz pm_lo_deg pm_hi_deg
+
+* follower gain error at 10 kHz
+let follow = 100*(mag(v(outbuf)) - 1)
+meas ac follower_err_pct find follow at=1e4
 
 * reset loop, voltage injection
 let tv = -v(xr)/v(innr)
