@@ -1,7 +1,7 @@
 * stimulus and loads around the whole channel
-* A deck that includes this places the channel as xdut and defines the 0/1
-* patterns mclkn (clock), range (1 for gain 8) and txn (transfer), and the
-* photodiode source vpd.
+* A deck that includes this places the channel as xdut, defines the 0/1
+* patterns mclkn (clock), range (1 for gain 8) and txn (transfer), and models
+* the photodiode on node pd.
 
 .param tramp=5u tstart=10u period=3.2u thigh=1.645u
 .param vob=0.5 code8=3 code2=1
@@ -10,11 +10,12 @@
 .param c2b0={code2-2*floor(code2/2)} c2b1={floor(code2/2)-2*floor(code2/4)}
 .param c2b2={floor(code2/4)-2*floor(code2/8)} c2b3={floor(code2/8)-2*floor(code2/16)}
 
-* supplies: channel, pixel drain (the column current) and pixel pulse level
-vsupply vdd 0 pwl(0 0 {tramp} {vdd})
-vpixel vpixd 0 pwl(0 0 {tramp} {vpix})
-vpulse vpixp 0 pwl(0 0 {tramp} {vpix})
-iref vdd iref pwl(0 0 {tramp} 5u)
+* supplies: channel, pixel drain (the column current) and pixel pulse level.
+* Their dc values serve the static benches' operating points.
+vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vpixel vpixd 0 dc {vpix} pwl(0 0 {tramp} {vpix})
+vpulse vpixp 0 dc {vpix} pwl(0 0 {tramp} {vpix})
+iref vdd iref dc 5u pwl(0 0 {tramp} 5u)
 vbase vobs 0 {vob}
 rbase vobs vob 1k noisy=0
 bhalf half 0 v=v(vdd)/2
@@ -37,17 +38,16 @@ ra3 a3s a3 1k
 * RST also holds the floating diffusion through the supply ramp, which would
 * otherwise couple it above its soft-reset level
 vrstn rstn 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
-vrsthold rsthold 0 pwl(0 1 {tramp+1u} 1 {tramp+1.005u} 0)
+vrsthold rsthold 0 dc 0 pwl(0 1 {tramp+1u} 1 {tramp+1.005u} 0)
 brst rsts 0 v=v(vpixp)*max(v(rstn),v(rsthold))
 rrst rsts rst 1k
 btx txs 0 v=v(vpixp)*v(txn)
 rtx txs tx 1k
 rsel vpixp sel 1k
 
-* photodiode: its capacitance held at the level its charge leaves
-rpd pds pd 100k noisy=0
-cpd pd 0 10f
-
 xpix vpixd rst tx sel pd col 0 pixel4t
 xcolwire col 0 cparasitic C=2p
 xadc sample 0 cap_cmim w=25.8u l=25.8u
+* a DC path for the static benches while the sampling gate is open (1 s with
+* the capacitor)
+rsampledc sample 0 1t noisy=0

@@ -18,35 +18,44 @@ vmclkn mclkn 0 dc 1 pulse(0 1 {tstart} 5n 5n {thigh} {period})
 vrange range 0 dc 1
 vtxn txn 0 dc 1
 vpd pds 0 {vpix-1.1}
+* the clock generator's cross-coupled gates defeat a cold operating point,
+* so its loop gets a starting guess; the solution is free to leave it
+.nodeset v(xdut.xclock.ph1)={vdd} v(xdut.xclock.ph2)=0 v(xdut.xclock.p1late)={vdd} v(xdut.xclock.p2late)=0
+rpd pds pd 100k noisy=0
+cpd pd 0 10f
 
 .control
-save v(out) v(vob) v(xdut.xcore.xamp.sum) v(xdut.xcore.xamp.out1) v(xdut.xcore.xamp.x)
-tran 2n {tstart+period}
+let tstop = tstart+period
+tran 2n $&tstop
 let tdark = tstart + period - 50n
-meas tran sum_tran find v(xdut.xcore.xamp.sum) at=$&tdark
+meas tran sum_tran find v(xdut.xcore.sum) at=$&tdark
 meas tran vob_tran find v(vob) at=$&tdark
 meas tran out1_tran find v(xdut.xcore.xamp.out1) at=$&tdark
 meas tran x_tran find v(xdut.xcore.xamp.x) at=$&tdark
 meas tran out_tran find v(out) at=$&tdark
 
-* reset phase
+* reset phase; each analysis leaves its spectrum in the odd-numbered plot
 alter vmclkn dc = 1
-noise v(xdut.xcore.xamp.sum) vcolac dec 20 1k 1g
+noise v(xdut.xcore.sum) vcolac dec 20 1k 1g
+setplot noise1
 wrdata noise_sum.txt onoise_spectrum
 noise v(colch) vcolac dec 20 1k 1g
+setplot noise3
 wrdata noise_col.txt onoise_spectrum
 noise v(xdut.cfb) vcolac dec 20 1k 1g
+setplot noise5
 wrdata noise_cfb.txt onoise_spectrum
 
 * amplify phase, on the ADC capacitor
 alter vmclkn dc = 0
 op
-let sum_op = v(xdut.xcore.xamp.sum) - v(vob)
+let sum_op = v(xdut.xcore.sum) - v(vob)
 let out1_op = v(xdut.xcore.xamp.out1)
 let x_op = v(xdut.xcore.xamp.x)
 let out_op = v(out)
 print sum_op out1_op x_op out_op
 noise v(sample) vcolac dec 20 1k 1g
+setplot noise7
 wrdata noise_sample.txt onoise_spectrum
 .endc
 .end

@@ -1,8 +1,10 @@
 * The channel again, for small-signal benches: loop probes at both op-amp
 * outputs and noiseless DC paths onto the two floating nodes. It must keep the
 * blocks and wiring of spice/composite.spice, core.spice and channel.spice.
-* The DC paths are 1 GOhm, not more, because with 1 TOhm a picoamp of
-* switch leakage on SUM or X moves the op-amp outputs by a volt.
+* The DC paths are no larger than they need to be, because the switches'
+* junction leakage flows through them: with 1 TOhm a picoamp on SUM or X moves
+* the op-amp outputs by a volt. X carries the divider's code switches, 64 pA
+* at 105 C, so it gets 100 MOhm (a pole near 5 kHz); SUM gets 1 GOhm.
 
 .subckt composite_probed SUM VOB OUT A0 A1 A2 A3 P1E P1EB VBP VBPC VDD VSS
 xa1 VOB SUM OUT1A VBP VBPC VDD VSS ota_a1
@@ -16,7 +18,7 @@ xalpha OUT X A0 A1 A2 A3 P1E P1EB VDD VSS alpha_array
 xwout1 OUT1 VSS cparasitic C=8f
 xwout OUT VSS cparasitic C=25f
 rdcsum OUT1 SUM 1g noisy=0
-rdcx OUT X 1g noisy=0
+rdcx OUT X 100meg noisy=0
 .ends composite_probed
 
 .subckt core_probed COL CFB SW2 VOB OUT A0 A1 A2 A3 P1E P1EB VBP VBPC VDD VSS

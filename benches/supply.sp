@@ -9,10 +9,14 @@ xdut vdd 0 col vob iref mclk g8 a3 a2 a1 a0 out sample hazel_column
 vmclkn mclkn 0 pulse(0 1 {tstart} 5n 5n {thigh} {period})
 vtxn txn 0 pulse(0 1 {tstart+thigh+50n} 5n 5n 120n {period})
 vrange range 0 dc 1
-vpd pds 0 2
+* photodiode: photocurrent drawn during the transfer pulse; between pulses
+* its node rests near the transfer gate's cut-off
+ipd pd 0 pwl(0 0 {tstart+thigh+65n} 0 {tstart+thigh+70n} 0.12u {tstart+thigh+145n} 0.12u {tstart+thigh+150n} 0)
+rpin pd pinbias 1t
+vpinbias pinbias 0 2
 
 .control
-save v(col) v(sample) v(vob) v(vdd) v(xdut.p1e) v(xdut.p2) v(half) v(xpix.fd)
+save v(col) v(sample) v(vob) v(vdd) v(xdut.p1e) v(xdut.p2) v(half) v(xpix.fd) v(pd)
 let ramp = vector(8)
 let ramp[0] = 0
 let ramp[1] = 0
@@ -28,48 +32,40 @@ let drop[0] = 0.125
 let drop[1] = 0.125
 let drop[2] = 0.125
 let drop[3] = 0.125
-* photodiode levels: at each cycle's sampling edge the floating diffusion's
-* reset level is read, because a soft reset depends on the previous signal,
-* and the photodiode is set below it for that cycle's column drop. Cycle 0
-* steps it 0.2 V to read the source follower's gain.
+* photodiode charge: cycle 0 transfers 0.12 uA for 85 ns, which gives the
+* column drop per unit of photocurrent; every later cycle's current is then
+* set for its column drop
 let ncycles = length(drop) + 1
-let k = 0
-while k < ncycles
-  let tk = tstart + k*period + thigh
-  stop when time = $&tk
-  let k = k + 1
-end
 let tgain = tstart + period - 20n
 stop when time = $&tgain
-tran 1n {tstart+5*period+0.5u}
-let levels = vector(4*ncycles)
-let sfgain = 0.8
+let tstop = tstart+5*period+0.5u
+tran 1n $&tstop
+let tsample0 = tstart + thigh
+meas tran colreset0 find v(col) at=$&tsample0
+let perunit = (colreset0 - v(col)[length(time)-1]) / 0.12u
+let perua = perunit*1u
+echo "column_v_per_ua = $&perua"
+let pulses = vector(8*ncycles)
 let k = 0
 while k < ncycles
-  let fd = v(xpix.fd)[length(time)-1]
+  let ttx = tstart + k*period + thigh + 50n
   if k = 0
-    let col0 = v(col)[length(time)-1]
-    let step = 0.2
+    let current = 0.12u
   else
-    let step = drop[k-1]/sfgain
+    let current = drop[k-1]/perunit
   end
-  let j = k
-  while j < ncycles
-    let levels[4*j] = tstart + j*period + thigh + 10n
-    let levels[4*j+1] = fd - step
-    let levels[4*j+2] = tstart + (j+1)*period
-    let levels[4*j+3] = fd - step
-    let j = j + 1
-  end
-  alter @vpd[pwl] = levels
-  resume
-  if k = 0
-    let sfgain = (col0 - v(col)[length(time)-1]) / (fd - v(xpix.fd)[length(time)-1])
-    echo "sf_gain = $&sfgain"
-    resume
-  end
+  let pulses[8*k] = ttx + 15n
+  let pulses[8*k+1] = 0
+  let pulses[8*k+2] = ttx + 20n
+  let pulses[8*k+3] = current
+  let pulses[8*k+4] = ttx + 95n
+  let pulses[8*k+5] = current
+  let pulses[8*k+6] = ttx + 100n
+  let pulses[8*k+7] = 0
   let k = k + 1
 end
+alter @ipd[pwl] = pulses
+resume
 
 let k = 1
 while k < 5

@@ -130,7 +130,8 @@ proc figures::settle {raw table steps gain band} {
         set window_times {}
         set window_values {}
         foreach t $times v $values {
-            if {$t >= $start && $t <= $stop} {
+            # the sample just before the edge starts the record
+            if {$t > $start - 1.5e-9 && $t <= $stop} {
                 lappend window_times $t
                 lappend window_values $v
             }

@@ -35,6 +35,8 @@ foreach node p1 p1b p1e p1eb p2 p2b
   let edge_$node = 0
 end
 let width = 1
+let skew_p1e = 0
+let skew_p2 = 0
 foreach cycle 1 2 3
   let start = 3.6e-6 + 3.2e-6*($cycle - 1)
   let finish = start + 1.55e-6
@@ -64,7 +66,24 @@ foreach cycle 1 2 3
   if gap < width
     let width = gap
   end
-  unlet t_p1e_fall t_p1_fall t_p2_rise t_p2_fall t_p1e_rise t_p1_rise
+
+  * complement crossings, late complement positive
+  meas tran t_p1eb_rise when v(p1eb)=$&half rise=1 td=$&start
+  meas tran t_p2b_fall when v(p2b)=$&half fall=1 td=$&start
+  meas tran t_p2b_rise when v(p2b)=$&half rise=1 td=$&finish
+  let skew = t_p1eb_rise - t_p1e_fall
+  if abs(skew) > abs(skew_p1e)
+    let skew_p1e = skew
+  end
+  let skew = t_p2b_fall - t_p2_rise
+  if abs(skew) > abs(skew_p2)
+    let skew_p2 = skew
+  end
+  let skew = t_p2b_rise - t_p2_fall
+  if abs(skew) > abs(skew_p2)
+    let skew_p2 = skew
+  end
+  unlet t_p1e_fall t_p1_fall t_p2_rise t_p2_fall t_p1e_rise t_p1_rise t_p1eb_rise t_p2b_fall t_p2b_rise
 
   * both edges of every output, 10 to 90 %
   foreach node p1 p1b p1e p1eb p2 p2b
@@ -101,8 +120,11 @@ let edge_p2b_ns = edge_p2b*1e9
 let edge_ns = edge*1e9
 let p2_width_us = width*1e6
 let idd_ua = -idd_avg*1e6
+let skew_p1e_ns = skew_p1e*1e9
+let skew_p2_ns = skew_p2*1e9
 print gap_p1e_p1_ns gap_p1_p2_ns gap_p2_p1e_ns gap_p2_p1_ns edge_ns p2_width_us idd_ua
 print edge_p1_ns edge_p1b_ns edge_p1e_ns edge_p1eb_ns edge_p2_ns edge_p2b_ns
+print skew_p1e_ns skew_p2_ns
 .endc
 
 .end
