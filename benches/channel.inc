@@ -1,7 +1,7 @@
 * stimulus and loads around the whole channel
 * A deck that includes this places the channel as xdut, defines the 0/1
-* patterns mclkn (clock), range (1 for gain 8) and txn (transfer), and models
-* the photodiode on node pd.
+* patterns mclkn (clock), rstn (pixel reset), range (1 for gain 8) and txn
+* (transfer), and models the photodiode on node pd.
 
 .param tramp=5u tstart=10u period=3.2u thigh=1.645u
 .param vob=0.5 code8=3 code2=1
@@ -37,7 +37,6 @@ ra3 a3s a3 1k
 * pixel pulses at the pixel supply level, through 1 kOhm with 5 ns edges
 * RST also holds the floating diffusion through the supply ramp, which would
 * otherwise couple it above its soft-reset level
-vrstn rstn 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
 vrsthold rsthold 0 dc 0 pwl(0 1 {tramp+1u} 1 {tramp+1.005u} 0)
 brst rsts 0 v=v(vpixp)*max(v(rstn),v(rsthold))
 rrst rsts rst 1k

@@ -8,6 +8,7 @@ hazel_column gain in both ranges, from two column levels each
 .csparam tstart={tstart} thigh={thigh} period={period}
 xdut vdd 0 col vob iref mclk g8 a3 a2 a1 a0 out sample hazel_column
 vmclkn mclkn 0 pulse(0 1 {tstart} 5n 5n {thigh} {period})
+vrstn rstn 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
 vtxn txn 0 pulse(0 1 {tstart+thigh+50n} 5n 5n 120n {period})
 vrange range 0 pwl(0 1 {tstart+3*period+50n} 1 {tstart+3*period+55n} 0)
 * photodiode: photocurrent drawn during the transfer pulse; between pulses

@@ -16,6 +16,7 @@ xdut vdd 0 colch vob iref mclk g8 a3 a2 a1 a0 out sample hazel_column_probed
 vcolac colch col dc 0 ac 0
 vmclkn mclkn 0 dc 1 pulse(0 1 {tstart} 5n 5n {thigh} {period})
 vrange range 0 dc 1
+vrstn rstn 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
 vtxn txn 0 dc 1
 vpd pds 0 {vpix-1.1}
 * the clock generator's cross-coupled gates defeat a cold operating point,

@@ -1,8 +1,8 @@
 hazel_column gain-8 settling of a 1 V output step through the pixel
 * cycle 1 is dark and leaves 0.5 V on the ADC capacitor, cycle 2 steps the
 * output by 1 V; cycle 3 leaves 2.5 V, cycle 4 steps by 1 V again. Cycle 5
-* repeats the step with a long amplify phase (the clock and the transfer
-* pulse stop after six cycles) for the final value.
+* repeats the step with a long amplify phase (the clock and the pixel pulses
+* stop after six cycles) for the final value.
 .include channel.inc
 .include ../spice/channel.spice
 .csparam tstart={tstart} thigh={thigh} period={period}
@@ -10,7 +10,9 @@ xdut vdd 0 col vob iref mclk g8 a3 a2 a1 a0 out sample hazel_column
 vmclkpulse mclkpulse 0 pulse(0 1 {tstart} 5n 5n {thigh} {period})
 vtxpulse txpulse 0 pulse(0 1 {tstart+thigh+50n} 5n 5n 120n {period})
 vstop stopgate 0 pwl(0 1 {tstart+5*period+thigh+0.5u} 1 {tstart+5*period+thigh+0.505u} 0)
+vrstpulse rstpulse 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
 bmclkn mclkn 0 v=v(mclkpulse)*v(stopgate)
+brstn rstn 0 v=v(rstpulse)*v(stopgate)
 btxn txn 0 v=v(txpulse)*v(stopgate)
 vrange range 0 dc 1
 * photodiode: photocurrent drawn during the transfer pulse; between pulses

@@ -15,6 +15,7 @@ vcolac colch col dc 0 ac 0 pwl(0 0 {tstart+period+thigh+0.3u} 0 {tstart+period+t
 + {tstart+2*period+thigh+0.3u} 0 {tstart+2*period+thigh+0.305u} -10m)
 vmclkn mclkn 0 dc 1 pulse(0 1 {tstart} 5n 5n {thigh} {period})
 vrange range 0 dc 1 pwl(0 1 {tstart+2*period+50n} 1 {tstart+2*period+55n} 0)
+vrstn rstn 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
 vtxn txn 0 dc 1
 vpd pds 0 {vpix-1.1}
 * the clock generator's cross-coupled gates defeat a cold operating point,

@@ -7,6 +7,7 @@ hazel_column output shift for a fixed column signal, VDD 3.0 V then 3.6 V
 .csparam tstart={tstart} thigh={thigh} period={period}
 xdut vdd 0 col vob iref mclk g8 a3 a2 a1 a0 out sample hazel_column
 vmclkn mclkn 0 pulse(0 1 {tstart} 5n 5n {thigh} {period})
+vrstn rstn 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
 vtxn txn 0 pulse(0 1 {tstart+thigh+50n} 5n 5n 120n {period})
 vrange range 0 dc 1
 * photodiode: photocurrent drawn during the transfer pulse; between pulses

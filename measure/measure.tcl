@@ -202,9 +202,9 @@ proc measure::interpolate {freq y at} {
     error "frequency $at lies outside the sweep"
 }
 
-# Phase margin of a loop gain given in dB and degrees. The phase is unwrapped
-# from the lowest frequency, where a negative-feedback loop gain starts near 0
-# degrees, so the margin is 180 plus the phase at the unity-gain crossing.
+# Phase margin of a loop gain given in dB and degrees. The phase at the
+# unity-gain crossing is taken into (-360, 0], where a negative-feedback loop
+# that is stable lies, so an offset of whole turns in the data does not matter.
 proc measure::phase_margin {freq mag_db phase_deg} {
     set unwrapped {}
     set previous {}
@@ -216,25 +216,31 @@ proc measure::phase_margin {freq mag_db phase_deg} {
         lappend unwrapped $p
         set previous $p
     }
-    set first [lindex $unwrapped 0]
-    set turns [expr {round($first / 360.0)}]
-    set shifted {}
-    foreach p $unwrapped {
-        lappend shifted [expr {$p - 360.0 * $turns}]
-    }
     if {[lindex $mag_db 0] <= 0} {
         error "the loop gain starts below 0 dB"
     }
     set unity [crossing $freq $mag_db 0.0 fall]
-    return [expr {180.0 + [interpolate $freq $shifted $unity]}]
+    set phase [interpolate $freq $unwrapped $unity]
+    while {$phase > 0} { set phase [expr {$phase - 360.0}] }
+    while {$phase <= -360} { set phase [expr {$phase + 360.0}] }
+    return [expr {180.0 + $phase}]
 }
 
-# closed-loop peaking above the response at the lowest frequency, never below 0 dB
-proc measure::peaking_db {mag_db} {
-    if {[llength $mag_db] < 2} {
+# Closed-loop peaking above the response at a reference frequency, over the
+# frequencies from there up, never below 0 dB. The reference must lie above
+# the corners of any bench DC path and well below the loop's bandwidth.
+proc measure::peaking_db {freq mag_db reference} {
+    if {[llength $mag_db] < 2 || [llength $freq] != [llength $mag_db]} {
         error "peaking needs a response of two or more points"
     }
-    return [expr {max(0.0, [worst $mag_db] - [lindex $mag_db 0])}]
+    set base [interpolate $freq $mag_db $reference]
+    set above {}
+    foreach f $freq m $mag_db {
+        if {$f >= $reference} {
+            lappend above $m
+        }
+    }
+    return [expr {max(0.0, [worst $above] - $base)}]
 }
 
 # noise

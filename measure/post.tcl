@@ -64,8 +64,11 @@ switch -- $bench {
         foreach {figure file} {a1_pm_deg loop_a1 a2_pm_deg loop_a2 g8_pm_deg loop_g8 g2_pm_deg loop_g2} {
             dict set result $figure [figures::margin [measure::read_table [run_file $file.txt] 4]]
         }
+        # peaking from 100 kHz, above the bench DC paths' corners (1 GOhm with
+        # C_F lies near 640 Hz) and far below the closed-loop bandwidth
         foreach {figure file} {g8_peak_db closed_g8 g2_peak_db closed_g2} {
-            dict set result $figure [measure::peaking_db [measure::column [measure::read_table [run_file $file.txt] 4] 1]]
+            set table [measure::read_table [run_file $file.txt] 4]
+            dict set result $figure [measure::peaking_db [measure::column $table 0] [measure::column $table 1] 1e5]
         }
         foreach {figure step} {g8_overshoot_pct 1 g2_overshoot_pct 2} {
             dict set result $figure [figures::overshoot_pct [dict get $raw step_before_$step] \

@@ -167,12 +167,27 @@ test phase-margin-no-crossing {a loop that never reaches 0 dB fails} -body {
 } -returnCodes error -match glob -result {no crossing*}
 
 test peaking-both-orders {the peak is found wherever it lies} -body {
-    list [measure::peaking_db {0 1.5 0.2 -3}] [measure::peaking_db {0 0.2 1.5 -3}]
+    list [measure::peaking_db {1 10 100 1000} {0 1.5 0.2 -3} 1] [measure::peaking_db {1 10 100 1000} {0 0.2 1.5 -3} 1]
 } -result {1.5 1.5}
 
 test peaking-flat {a falling response has no peaking} -body {
-    measure::peaking_db {0 -1 -3 -10}
+    measure::peaking_db {1 10 100 1000} {0 -1 -3 -10} 1
 } -result 0.0
+
+test peaking-reference {the response below the reference is left out} -body {
+    measure::peaking_db {1 10 100 1000} {-5 0 0.5 -3} 10
+} -result 0.5
+
+test peaking-reference-outside {a reference outside the sweep fails} -body {
+    measure::peaking_db {1 10 100} {0 0 0} 1000
+} -returnCodes error -match glob -result {*outside the sweep}
+
+test phase-margin-turns {a phase offset by whole turns gives the same margin} -body {
+    lassign [two_pole] freq mag phase
+    set turned {}
+    foreach p $phase { lappend turned [expr {$p + 720.0}] }
+    near [measure::phase_margin $freq $mag $turned] 51.8 0.3
+} -result 1
 
 # noise
 
