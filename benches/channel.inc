@@ -16,7 +16,7 @@ vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vpixel vpixd 0 dc {vpix} pwl(0 0 {tramp} {vpix})
 vpulse vpixp 0 dc {vpix} pwl(0 0 {tramp} {vpix})
 iref vdd iref dc 5u pwl(0 0 {tramp} 5u)
-vbase vobs 0 {vob}
+vbase vobs 0 dc {vob} pwl(0 {vob} 1 {vob})
 rbase vobs vob 1k noisy=0
 bhalf half 0 v=v(vdd)/2
 
@@ -40,7 +40,10 @@ ra3 a3s a3 1k
 vrsthold rsthold 0 dc 0 pwl(0 1 {tramp+1u} 1 {tramp+1.005u} 0)
 brst rsts 0 v=v(vpixp)*max(v(rstn),v(rsthold))
 rrst rsts rst 1k
-btx txs 0 v=v(vpixp)*v(txn)
+* one transfer pulse ahead of cycle 0 brings the photodiode node to the level
+* where every later transfer leaves it, before the floating diffusion is reset
+vtxprime txprime 0 dc 0 pwl(0 0 {tramp+2u} 0 {tramp+2.005u} 1 {tramp+2.125u} 1 {tramp+2.13u} 0)
+btx txs 0 v=v(vpixp)*max(v(txn),v(txprime))
 rtx txs tx 1k
 rsel vpixp sel 1k
 

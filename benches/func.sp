@@ -8,8 +8,13 @@ vmclkn mclkn 0 pulse(0 1 {tstart} 5n 5n {thigh} {period})
 vrstn rstn 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
 vtxn txn 0 pulse(0 1 {tstart+thigh+50n} 5n 5n 120n {period})
 vrange range 0 pwl(0 1 {tstart+2*period+50n} 1 {tstart+2*period+55n} 0 {tstart+3*period+50n} 0 {tstart+3*period+55n} 1)
-* photodiode: photocurrent drawn during the transfer pulse; between pulses
-* its node rests near the transfer gate's cut-off
+* photodiode: photocurrent drawn during the transfer pulse, and 2 fF of its
+* own capacitance. Between pulses its node rests near the transfer gate's
+* cut-off. The capacitance keeps the gate's falling edge from throwing the
+* node low, where the gate would leak the floating diffusion; more of it
+* would take charge from the floating diffusion when a large signal leaves
+* the diffusion below the cut-off.
+cpd pd 0 2f
 ipd pd 0 pwl(0 0 {tstart+thigh+65n} 0 {tstart+thigh+70n} 0.12u {tstart+thigh+145n} 0.12u {tstart+thigh+150n} 0)
 rpin pd pinbias 1t
 vpinbias pinbias 0 2
@@ -20,17 +25,18 @@ let drop = vector(3)
 let drop[0] = 0.125
 let drop[1] = 0.3
 let drop[2] = 0.125
-* photodiode charge: cycle 0 transfers 0.12 uA for 85 ns, which gives the
-* column drop per unit of photocurrent; every later cycle's current is then
-* set for its column drop
+* photodiode charge: cycle 0 transfers a known current for 85 ns, which gives
+* the column drop per unit of photocurrent; every later cycle's current is
+* then set for its column drop
 let ncycles = length(drop) + 1
+let calcurrent = 0.12u
 let tgain = tstart + period - 20n
 stop when time = $&tgain
 let tstop = tstart+4*period+0.5u
-tran 1n $&tstop
+tran 1n $&tstop uic
 let tsample0 = tstart + thigh
 meas tran colreset0 find v(col) at=$&tsample0
-let perunit = (colreset0 - v(col)[length(time)-1]) / 0.12u
+let perunit = (colreset0 - v(col)[length(time)-1]) / calcurrent
 let perua = perunit*1u
 echo "column_v_per_ua = $&perua"
 let pulses = vector(8*ncycles)
@@ -38,7 +44,7 @@ let k = 0
 while k < ncycles
   let ttx = tstart + k*period + thigh + 50n
   if k = 0
-    let current = 0.12u
+    let current = calcurrent
   else
     let current = drop[k-1]/perunit
   end

@@ -1,8 +1,9 @@
 hazel_column gain in both ranges, from two column levels each
 * cycles 1 and 2 are gain 8 at 0.03 and 0.22 V, cycles 3 and 4 gain 2 at
-* 0.1 V and the whole 0.6 V full scale (asked for 0.605 V, so that a small
+* 0.1 V and the whole 0.6 V full scale (asked for 0.615 V, so that a small
 * calibration error still reaches it), where the column sink must still be
-* saturated
+* saturated. Cycle 0 calibrates at gain 2 near the full scale, where the
+* pixel is least linear.
 .include channel.inc
 .include ../spice/channel.spice
 .csparam tstart={tstart} thigh={thigh} period={period}
@@ -10,10 +11,15 @@ xdut vdd 0 col vob iref mclk g8 a3 a2 a1 a0 out sample hazel_column
 vmclkn mclkn 0 pulse(0 1 {tstart} 5n 5n {thigh} {period})
 vrstn rstn 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
 vtxn txn 0 pulse(0 1 {tstart+thigh+50n} 5n 5n 120n {period})
-vrange range 0 pwl(0 1 {tstart+3*period+50n} 1 {tstart+3*period+55n} 0)
-* photodiode: photocurrent drawn during the transfer pulse; between pulses
-* its node rests near the transfer gate's cut-off
-ipd pd 0 pwl(0 0 {tstart+thigh+65n} 0 {tstart+thigh+70n} 0.12u {tstart+thigh+145n} 0.12u {tstart+thigh+150n} 0)
+vrange range 0 pwl(0 0 {tstart+period+50n} 0 {tstart+period+55n} 1 {tstart+3*period+50n} 1 {tstart+3*period+55n} 0)
+* photodiode: photocurrent drawn during the transfer pulse, and 2 fF of its
+* own capacitance. Between pulses its node rests near the transfer gate's
+* cut-off. The capacitance keeps the gate's falling edge from throwing the
+* node low, where the gate would leak the floating diffusion; more of it
+* would take charge from the floating diffusion when a large signal leaves
+* the diffusion below the cut-off.
+cpd pd 0 2f
+ipd pd 0 pwl(0 0 {tstart+thigh+65n} 0 {tstart+thigh+70n} 0.38u {tstart+thigh+145n} 0.38u {tstart+thigh+150n} 0)
 rpin pd pinbias 1t
 vpinbias pinbias 0 2
 
@@ -24,18 +30,19 @@ let drop = vector(4)
 let drop[0] = 0.03
 let drop[1] = 0.22
 let drop[2] = 0.1
-let drop[3] = 0.605
-* photodiode charge: cycle 0 transfers 0.12 uA for 85 ns, which gives the
-* column drop per unit of photocurrent; every later cycle's current is then
-* set for its column drop
+let drop[3] = 0.615
+* photodiode charge: cycle 0 transfers a known current for 85 ns, which gives
+* the column drop per unit of photocurrent; every later cycle's current is
+* then set for its column drop
 let ncycles = length(drop) + 1
+let calcurrent = 0.38u
 let tgain = tstart + period - 20n
 stop when time = $&tgain
 let tstop = tstart+5*period+0.5u
-tran 1n $&tstop
+tran 1n $&tstop uic
 let tsample0 = tstart + thigh
 meas tran colreset0 find v(col) at=$&tsample0
-let perunit = (colreset0 - v(col)[length(time)-1]) / 0.12u
+let perunit = (colreset0 - v(col)[length(time)-1]) / calcurrent
 let perua = perunit*1u
 echo "column_v_per_ua = $&perua"
 let pulses = vector(8*ncycles)
@@ -43,7 +50,7 @@ let k = 0
 while k < ncycles
   let ttx = tstart + k*period + thigh + 50n
   if k = 0
-    let current = 0.12u
+    let current = calcurrent
   else
     let current = drop[k-1]/perunit
   end

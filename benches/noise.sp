@@ -27,7 +27,7 @@ cpd pd 0 10f
 
 .control
 let tstop = tstart+period
-tran 2n $&tstop
+tran 2n $&tstop uic
 let tdark = tstart + period - 50n
 meas tran sum_tran find v(xdut.xcore.sum) at=$&tdark
 meas tran vob_tran find v(vob) at=$&tdark

@@ -10,9 +10,7 @@ hazel_column loop stability and closed-loop flatness
 .csparam tstart={tstart} thigh={thigh} period={period}
 
 xdut vdd 0 colch vob iref mclk g8 a3 a2 a1 a0 out sample hazel_column_probed
-vcolac colch col dc 0 ac 0 pwl(0 0 {tstart+period+thigh+0.3u} 0 {tstart+period+thigh+0.305u} -10m
-+ {tstart+2*period+0.1u} -10m {tstart+2*period+0.105u} 0
-+ {tstart+2*period+thigh+0.3u} 0 {tstart+2*period+thigh+0.305u} -10m)
+vcolac colch col dc 0 ac 0
 vmclkn mclkn 0 dc 1 pulse(0 1 {tstart} 5n 5n {thigh} {period})
 vrange range 0 dc 1 pwl(0 1 {tstart+2*period+50n} 1 {tstart+2*period+55n} 0)
 vrstn rstn 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
@@ -25,8 +23,25 @@ rpd pds pd 100k noisy=0
 cpd pd 0 10f
 
 .control
+let vob0 = 0.5
+let steps = vector(16)
+let k = 0
+while k < 2
+  let tup = tstart + (k+1)*period + thigh + 0.3u
+  let tdown = tstart + (k+2)*period - 10n
+  let steps[8*k] = tup
+  let steps[8*k+1] = vob0
+  let steps[8*k+2] = tup + 5n
+  let steps[8*k+3] = vob0 + 10m
+  let steps[8*k+4] = tdown
+  let steps[8*k+5] = vob0 + 10m
+  let steps[8*k+6] = tdown + 5n
+  let steps[8*k+7] = vob0
+  let k = k + 1
+end
+alter @vbase[pwl] = steps
 let tstop = tstart+3*period
-tran 2n $&tstop
+tran 2n $&tstop uic
 
 * amplify-phase values of the clocked channel, dark, at the end of cycle 0
 let tdark = tstart + period - 50n
@@ -36,7 +51,9 @@ meas tran out1_tran find v(xdut.xcore.xamp.out1) at=$&tdark
 meas tran x_tran find v(xdut.xcore.xamp.x) at=$&tdark
 meas tran out_tran find v(out) at=$&tdark
 
-* small column steps: gain 8 in cycle 1, gain 2 in cycle 2
+* small steps of the baseline in the amplify phase, gain 8 in cycle 1 and
+* gain 2 in cycle 2: OUT follows with the noise gain through the same loop,
+* from a source that nothing loads but A1's gate
 let k = 1
 while k < 3
   let tstep = tstart + k*period + thigh + 0.3u
@@ -44,6 +61,10 @@ while k < 3
   meas tran before find v(out) at=$&tstep
   meas tran final find v(out) at=$&tfinal
   meas tran peak max v(out) from=$&tstep to=$&tfinal
+  meas tran vobbefore find v(vob) at=$&tstep
+  meas tran vobafter find v(vob) at=$&tfinal
+  echo "baseline_before_$&k = $&vobbefore"
+  echo "baseline_after_$&k = $&vobafter"
   echo "step_before_$&k = $&before"
   echo "step_final_$&k = $&final"
   echo "step_peak_$&k = $&peak"

@@ -79,3 +79,71 @@ A measure named after a node
 Parallel runs of one bench
    Two ``signoff sim`` runs of one bench share an output folder and collide;
    a run gets its own ``--out``.
+
+Clock generator and switches
+----------------------------
+
+ADC hold step growing with the output
+   The hold step's slope against output level was 1.04 mV/V at tt, above the
+   0.8 mV/V budget, because the large CFB-to-OUT gate opened on the same P2
+   edge as the ADC gate and kicked OUT while the ADC gate was still on. The
+   feedback gate is now driven through two local inverters per phase and
+   opens 0.2 ns to 0.4 ns after the ADC gate; the slope is 0.02 mV/V to
+   0.07 mV/V.
+
+Clock gaps near the floor
+   The first RC delay gave 5.3 ns between phases at ff_cold. A longer rppd
+   gives 7.1 ns there and at most 13.4 ns at ss_hot.
+
+Channel benches
+---------------
+
+Photodiode held as a voltage
+   The first photodiode model held its node at the level the charge would
+   leave, through 100 kOhm. The transfer gate, with its gate at vpix, stops
+   conducting near the floating diffusion's soft-reset level, so no column
+   drop below about 0.1 V could be made, and after a large signal the
+   bootstrapped reset level sat above the gate's cut-off and no transfer
+   happened at all. The photodiode is now a photocurrent drawn during the
+   transfer pulse, which moves a set charge whatever the reset level.
+
+Photodiode node thrown low
+   With only the gate's junction on the photodiode node, the transfer gate's
+   falling edge threw the node to 0.4 V, and the gate then leaked the
+   floating diffusion by 4 mV/us at ff_cold, so the output crept and
+   settling failed. 2 fF of photodiode capacitance holds the node; more would
+   take charge from the diffusion when a large signal leaves it below the
+   cut-off.
+
+Cold operating point of the static benches
+   The clock generator's cross-coupled gates defeated every operating-point
+   method (gmin and source stepping failed, and VDD was left at 0 V), so the
+   first noise and loop-gain figures were computed on a dead circuit. The
+   SUM check of the bench caught it. A nodeset on the generator's loop now
+   gives a starting guess, and the supplies carry dc values for the static
+   analyses.
+
+Leakage through the DC paths
+   At 105 C the divider's code switches leak about 64 pA from X. Through the
+   planned 1 TOhm (and then 1 GOhm) path this moved OUT by 64 mV in the
+   operating point while SUM still matched. X's path is 100 MOhm, SUM's
+   1 GOhm, and the benches compare OUT and X as well as SUM.
+
+Peaking read against the DC paths
+   The closed-loop response at 1 kHz lies below the 640 Hz corner of the
+   1 GOhm path with C_F, so peaking read against it showed 1 dB that was not
+   there. Peaking is read from 100 kHz up.
+
+Final value of a settling step
+   A long amplify phase after a different history gives a column drop that
+   differs by a fraction of a millivolt, eight times that at the output,
+   which is more than the 1 mV band. The settle bench repeats each step's
+   history before its long phase and moves the final value by the gain
+   times the remaining column difference.
+
+ngspice traps
+   ``{param}`` is not expanded inside ``.control`` (``.csparam`` carries the
+   timing there). A ``save`` line limits every later analysis, so the
+   small-signal benches save everything. ``pulse`` ignores a pulse count, so
+   patterns that stop are gated or written out. ``vector(n)`` counts from 0
+   rather than holding zeros.

@@ -113,18 +113,19 @@ proc figures::supply {raw low high vlow vhigh} {
         col_low_v $dlow col_high_v $dhigh col_match_pct [expr {100.0 * abs($dhigh - $dlow) / $dlow}]
 }
 
-# settle: each step's final value is the long phase's, moved by the gain times
-# the difference of its column signal from the long phase's
-proc figures::settle {raw table steps gain band} {
+# settle: each step's final value is the end of the long amplify phase of a
+# run with exactly its history. A step that ends
+# its amplify phase outside the band has no settling time; the phase's length
+# stands for it as a lower bound, and the residue says by how much it missed.
+proc figures::settle {raw table steps band} {
     set times [measure::column $table 0]
     set values [measure::column $table 1]
-    set long_drop [expr {[dict get $raw long_reset] - [dict get $raw long_signal]}]
     set result [dict create]
     set worst {}
     set lowest {}
+    set residues {}
     foreach step $steps {
-        set drop [expr {[dict get $raw reset_$step] - [dict get $raw signal_$step]}]
-        set final [expr {[dict get $raw long_final] + $gain * ($drop - $long_drop)}]
+        set final [dict get $raw final_$step]
         set start [dict get $raw p2_rise_$step]
         set stop [dict get $raw p2_fall_$step]
         set window_times {}
@@ -136,12 +137,19 @@ proc figures::settle {raw table steps gain band} {
                 lappend window_values $v
             }
         }
-        set time [expr {1e6 * [measure::settle_time $window_times $window_values $start $final $band]}]
+        set residue [expr {[lindex $window_values end] - $final}]
+        if {abs($residue) > $band} {
+            set time [expr {1e6 * ([lindex $window_times end] - $start)}]
+        } else {
+            set time [expr {1e6 * [measure::settle_time $window_times $window_values $start $final $band]}]
+        }
         dict set result settle${step}_us $time
         lappend worst $time
+        lappend residues [expr {1e3 * $residue}]
         lappend lowest [dict get $raw out_tx_min_$step]
     }
     dict set result settle8_us [measure::worst $worst]
+    dict set result settle_residue_mv [measure::worst $residues magnitude]
     dict set result out_tx_min_v [expr {-[measure::worst [lmap v $lowest {expr {-$v}}]]}]
     return $result
 }
@@ -156,6 +164,14 @@ proc figures::overshoot_pct {before final peak} {
         error "the step moved nothing"
     }
     expr {100.0 * ($peak - $final) / ($final - $before)}
+}
+
+# the output's step over the input's: a baseline step gives the noise gain N
+proc figures::step_gain {in_before in_after out_before out_after} {
+    if {$in_after == $in_before} {
+        error "the input did not step"
+    }
+    expr {($out_after - $out_before) / ($in_after - $in_before)}
 }
 
 # DC-path check: operating-point values against the clocked transient's

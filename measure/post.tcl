@@ -44,12 +44,12 @@ switch -- $bench {
         emit [figures::supply [measure::read_log $log $names] 1 4 3.0 3.6]
     }
     settle {
-        set names {long_reset long_signal long_final}
+        set names {}
         foreach step {2 4} {
-            lappend names p2_rise_$step p2_fall_$step reset_$step signal_$step out_tx_min_$step
+            lappend names final_$step p2_rise_$step p2_fall_$step out_tx_min_$step
         }
         set raw [measure::read_log $log $names]
-        emit [figures::settle $raw [measure::read_table [run_file settle_out.txt] 2] {2 4} 8.0 1e-3]
+        emit [figures::settle $raw [measure::read_table [run_file settle_out.txt] 2] {2 4} 1e-3]
     }
     stab {
         set names {sum_tran vob_tran out1_tran x_tran out_tran}
@@ -57,7 +57,7 @@ switch -- $bench {
             lappend names sum_op$suffix out1_op$suffix x_op$suffix out_op$suffix
         }
         foreach step {1 2} {
-            lappend names step_before_$step step_final_$step step_peak_$step
+            lappend names step_before_$step step_final_$step step_peak_$step baseline_before_$step baseline_after_$step
         }
         set raw [measure::read_log $log $names]
         set result [dict create]
@@ -70,9 +70,11 @@ switch -- $bench {
             set table [measure::read_table [run_file $file.txt] 4]
             dict set result $figure [measure::peaking_db [measure::column $table 0] [measure::column $table 1] 1e5]
         }
-        foreach {figure step} {g8_overshoot_pct 1 g2_overshoot_pct 2} {
-            dict set result $figure [figures::overshoot_pct [dict get $raw step_before_$step] \
+        foreach {name step} {g8 1 g2 2} {
+            dict set result ${name}_overshoot_pct [figures::overshoot_pct [dict get $raw step_before_$step] \
                                          [dict get $raw step_final_$step] [dict get $raw step_peak_$step]]
+            dict set result ${name}_noise_gain [figures::step_gain [dict get $raw baseline_before_$step] \
+                                         [dict get $raw baseline_after_$step] [dict get $raw step_before_$step] [dict get $raw step_final_$step]]
         }
         emit [dict merge $result [figures::op_deviations $raw {8 2}]]
     }

@@ -130,7 +130,7 @@ proc settle_case {tau2 tau4} {
             lappend table [list $t [expr {1.5 - exp(-$n * 1e-9 / $tau)}]]
         }
     }
-    set raw [dict create long_reset 1.0 long_signal 0.875 long_final 1.5]
+    set raw [dict create final_2 1.5 final_4 1.5]
     foreach step {2 4} start {1e-6 5e-6} {
         dict set raw p2_rise_$step $start
         dict set raw p2_fall_$step [expr {$start + 1.5e-6}]
@@ -143,22 +143,30 @@ proc settle_case {tau2 tau4} {
 
 test settle-known {a 1 V step with tau 100 ns settles to 1 mV in 0.69 us} -body {
     lassign [settle_case 100e-9 100e-9] raw table
-    near [dict get [figures::settle $raw $table {2 4} 8.0 1e-3] settle8_us] [expr {log(1000) * 0.1}] 2e-3
+    near [dict get [figures::settle $raw $table {2 4} 1e-3] settle8_us] [expr {log(1000) * 0.1}] 2e-3
 } -result 1
 
 test settle-worst-both-orders {the slower step sets the figure, first or second} -body {
     lassign [settle_case 150e-9 100e-9] raw table
-    set a [dict get [figures::settle $raw $table {2 4} 8.0 1e-3] settle8_us]
+    set a [dict get [figures::settle $raw $table {2 4} 1e-3] settle8_us]
     lassign [settle_case 100e-9 150e-9] raw table
-    set b [dict get [figures::settle $raw $table {2 4} 8.0 1e-3] settle8_us]
+    set b [dict get [figures::settle $raw $table {2 4} 1e-3] settle8_us]
     list [near $a [expr {log(1000) * 0.15}] 2e-3] [near $b [expr {log(1000) * 0.15}] 2e-3]
 } -result {1 1}
 
-test settle-final-moved {a column 1 mV larger moves the final value by 8 mV} -body {
+test settle-final-moved {a final value 8 mV above the record gives the phase length} -body {
     lassign [settle_case 100e-9 100e-9] raw table
-    dict set raw long_signal 0.876
-    figures::settle $raw $table {2 4} 8.0 1e-3
-} -returnCodes error -result {the signal ends outside its band}
+    dict set raw final_2 1.508
+    dict set raw final_4 1.508
+    set result [figures::settle $raw $table {2 4} 1e-3]
+    # no step settles, so the phase length stands as a lower bound
+    list [near [dict get $result settle8_us] 1.5 2e-3] [near [dict get $result settle_residue_mv] -8.0 1e-3]
+} -result {1 1}
+
+test settle-residue-settled {a settled step leaves a residue inside the band} -body {
+    lassign [settle_case 100e-9 100e-9] raw table
+    expr {abs([dict get [figures::settle $raw $table {2 4} 1e-3] settle_residue_mv]) < 1e-3}
+} -result 1
 
 test overshoot-known {a peak 4.3 mV over a 100 mV step} -body {
     near [figures::overshoot_pct 0.5 0.6 0.6043] 4.3 1e-9
@@ -167,6 +175,14 @@ test overshoot-known {a peak 4.3 mV over a 100 mV step} -body {
 test overshoot-flat {a step that moved nothing fails} -body {
     figures::overshoot_pct 0.5 0.5 0.5
 } -returnCodes error -result {the step moved nothing}
+
+test step-gain-known {10 mV in and 92 mV out is a gain of 9.2} -body {
+    near [figures::step_gain 0.5 0.51 0.5 0.592] 9.2 1e-9
+} -result 1
+
+test step-gain-flat {an input that did not move fails} -body {
+    figures::step_gain 0.5 0.5 0.5 0.6
+} -returnCodes error -result {the input did not step}
 
 test op-deviation-both-orders {the worse of two operating points is kept} -body {
     set raw [dict create sum_tran 0.501 vob_tran 0.5 out1_tran 0.6 x_tran 0.55 out_tran 0.5 \

@@ -1,0 +1,87 @@
+# Writes doc/results.rst from a sign-off run's spec/values.csv: every row's
+# value at each corner, and the worst over its mismatch samples.
+#   tclsh doc/results.tcl build/signoff/hazel_column/spec/values.csv "run name" > doc/results.rst
+package require csv
+
+lassign $argv path run
+if {$path eq "" || $run eq ""} {
+    error "usage: results.tcl VALUES.csv RUN-NAME"
+}
+set channel [open $path r]
+set header [csv::split [gets $channel]]
+if {$header ne {row where value unit netlist}} {
+    error "$path does not start with row,where,value,unit,netlist"
+}
+set corners {tt ss_cold ss_hot ff_cold ff_hot}
+set rows {}
+while {[gets $channel line] >= 0} {
+    if {$line eq ""} continue
+    lassign [csv::split $line] row where value unit netlist
+    if {![string is double -strict $value]} {
+        error "$path: '$value' for $row at $where is no number"
+    }
+    if {$row ni $rows} {
+        lappend rows $row
+    }
+    set units($row) $unit
+    set sources($row) $netlist
+    # a sample or an extra condition is kept apart from the plain corner
+    set corner [lindex $where 0]
+    set rest [lrange $where 1 end]
+    if {[string match "sample *" $rest]} {
+        lappend samples($row) $value
+    } else {
+        lappend values($row,$corner) [list $rest $value]
+    }
+}
+close $channel
+
+proc cell {list} {
+    set words {}
+    foreach item $list {
+        lassign $item condition value
+        set text [format %.4g $value]
+        if {$condition ne ""} {
+            append text " ($condition)"
+        }
+        lappend words $text
+    }
+    join $words ", "
+}
+
+puts "Results"
+puts "======="
+puts ""
+puts "This file is written by ``doc/results.tcl`` from the values of the"
+puts "sign-off run named below; it is not edited by hand."
+puts ""
+puts "Run: $run."
+puts ""
+puts ".. list-table::"
+puts "   :header-rows: 1"
+puts ""
+puts "   * - row"
+puts "     - unit"
+foreach corner $corners {
+    puts "     - $corner"
+}
+puts "     - samples (least to greatest)"
+puts "     - netlist"
+foreach row $rows {
+    puts "   * - $row"
+    puts "     - $units($row)"
+    foreach corner $corners {
+        if {[info exists values($row,$corner)]} {
+            puts "     - [cell $values($row,$corner)]"
+        } else {
+            puts "     -"
+        }
+    }
+    if {[info exists samples($row)]} {
+        set sorted [lsort -real $samples($row)]
+        puts "     - [format %.4g [lindex $sorted 0]] to [format %.4g [lindex $sorted end]] ([llength $sorted])"
+    } else {
+        puts "     -"
+    }
+    puts "     - $sources($row)"
+}
