@@ -37,7 +37,7 @@ let calcurrent = 0.12u
 let perunit = 1
 let amplify = vector(ncycles)
 let starts = vector(ncycles + 1)
-let clock = vector(8*ncycles)
+let clock = vector(8*ncycles + 4)
 let reset = vector(8*ncycles)
 let transfer = vector(8*ncycles)
 let pulses = vector(8*ncycles)
@@ -102,6 +102,11 @@ while run < 3
     let pulses[8*k+7] = 0
     let k = k + 1
   end
+* the clock rises once more after the last cycle, which ends its amplify phase
+  let clock[8*ncycles] = starts[ncycles]
+  let clock[8*ncycles+1] = 0
+  let clock[8*ncycles+2] = starts[ncycles] + 5n
+  let clock[8*ncycles+3] = 1
   alter @vmclkn[pwl] = clock
   alter @vrstn[pwl] = reset
   alter @vtxn[pwl] = transfer
@@ -109,6 +114,7 @@ while run < 3
   let tstop = starts[last] - 10n
 
   if run = 0
+    let tstop = starts[last] + 0.1u
 *   photodiode charge: cycle 0 transfers a known current for 85 ns, which
 *   gives the column drop per unit of photocurrent; every later cycle's
 *   current is then set for its column drop

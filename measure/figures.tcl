@@ -131,8 +131,10 @@ proc figures::settle {raw table steps band} {
         set window_times {}
         set window_values {}
         foreach t $times v $values {
-            # the sample just before the edge starts the record
-            if {$t > $start - 1.5e-9 && $t <= $stop} {
+            # the sample just before the edge starts the record, and it ends
+            # 5 ns ahead of P2's falling edge, whose feedthrough begins
+            # before the edge's midpoint
+            if {$t > $start - 1.5e-9 && $t <= $stop - 5e-9} {
                 lappend window_times $t
                 lappend window_values $v
             }

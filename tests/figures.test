@@ -159,8 +159,9 @@ test settle-final-moved {a final value 8 mV above the record gives the phase len
     dict set raw final_2 1.508
     dict set raw final_4 1.508
     set result [figures::settle $raw $table {2 4} 1e-3]
-    # no step settles, so the phase length stands as a lower bound
-    list [near [dict get $result settle8_us] 1.5 2e-3] [near [dict get $result settle_residue_mv] -8.0 1e-3]
+    # no step settles, so the record's length (to 5 ns before P2 falls)
+    # stands as a lower bound
+    list [near [dict get $result settle8_us] 1.495 2e-3] [near [dict get $result settle_residue_mv] -8.0 1e-3]
 } -result {1 1}
 
 test settle-residue-settled {a settled step leaves a residue inside the band} -body {

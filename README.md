@@ -21,18 +21,30 @@ at each gain. Every device is sg13_hv MOS, cap_cmim or rppd, on one 3.0 to
 
 ## Results
 
+Worst figure over the corners (tt; ss and ff at -40 C and 105 C with the
+supply at its own end) of the last whole `signoff run signoff/hazel_column.toml`,
+from the schematics with the kit's junction areas and estimated wire loads.
+No layout is drawn yet, so no figure comes from an extracted layout, and the
+model is not built. `doc/results.rst` has every row at every corner.
+
 RESULTS_TABLE
+
+Open items, with their reasons, are in `signoff/pending`; CI prints it.
 
 ## Use
 
-Two commands set everything up on a fresh machine with the tools listed
-below:
+Two commands do the whole set-up and run on a fresh machine that has the
+tools below:
 
     make demo     # the channel at typical: held outputs of both ranges
     make test     # the measurement code's unit tests and every netlist
 
-`.ci/run` runs `make test` and then `signoff run` on every configuration in
-`signoff/`.
+`make demo` prints the func bench's figures at tt, among them the held
+outputs of the three judged cycles (`out1_v` and `out3_v` at gain 8, `out2_v`
+at gain 2). `.ci/run` runs `make test` and then `signoff run` on every
+configuration in `signoff/`. The last line of a sign-off run is its verdict,
+and only SIGNOFF PASS is signed off; while items stand in `signoff/pending`
+the run ends SIGNOFF OPEN.
 
 ## Tools
 
