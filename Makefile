@@ -8,7 +8,10 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist test unit demo signoff headroom clean
+RUN := build/signoff/hazel_column/spec
+CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+
+.PHONY: all netlist test unit demo signoff headroom sweep plots results clean
 
 all: netlist
 
@@ -41,7 +44,25 @@ signoff: netlist
 
 # pixel and column load over the gain-2 full scale, every corner
 headroom: netlist
-	signoff sim signoff/blocks.toml pixel_headroom
+	signoff sim signoff/hazel_column.toml pixel_headroom
+
+# loop margins and peaking of every alpha code in both ranges at tt; the
+# result is recorded in doc/stability_sweep.rst. The rows' limits hold for the
+# stated codes only, so signoff sim's verdict on the others is ignored here;
+# sweep.tcl fails if any run left no figures.
+sweep: netlist
+	-signoff sim signoff/hazel_column.toml stab --corner tt --at code8=$(CODES) --out build/sweep/gain8
+	-signoff sim signoff/hazel_column.toml stab --corner tt --at code2=$(CODES) --out build/sweep/gain2
+	tclsh doc/sweep.tcl build/sweep > doc/stability_sweep.rst
+
+# datasheet plots and the results table, from the last whole sign-off run
+plots:
+	step2=$$(sed -n 's/^p2_rise_2 = //p' $(RUN)/settle/tt/run.log); \
+	step4=$$(sed -n 's/^p2_rise_4 = //p' $(RUN)/settle/tt/run.log); \
+	gnuplot -e "run='$(RUN)'; step2=$$step2; step4=$$step4" doc/plots.gp
+
+results:
+	tclsh doc/results.tcl $(RUN)/values.csv "signoff run signoff/hazel_column.toml, $$(date +%F)" > doc/results.rst
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 hazel_column output shift for a fixed column signal, VDD 3.0 V then 3.6 V
 * the pixel supply and its pulses stay put, so the column signal is the same;
-* VDD steps during cycle 2's reset phase, cycle 1 is judged at 3.0 V and
-* cycle 4 at 3.6 V
+* VDD steps during cycle 3's reset phase. Cycle 2 is judged at 3.0 V and
+* cycle 5 at 3.6 V, each after a cycle with the same signal, because the
+* pixel's soft reset remembers the previous one.
 .include channel.inc
 .include ../spice/channel.spice
 .csparam tstart={tstart} thigh={thigh} period={period}
@@ -28,16 +29,17 @@ let ramp[0] = 0
 let ramp[1] = 0
 let ramp[2] = 5u
 let ramp[3] = 3.0
-let ramp[4] = tstart + 2*period + 0.1u
+let ramp[4] = tstart + 3*period + 0.1u
 let ramp[5] = 3.0
-let ramp[6] = tstart + 2*period + 1.1u
+let ramp[6] = tstart + 3*period + 1.1u
 let ramp[7] = 3.6
 alter @vsupply[pwl] = ramp
-let drop = vector(4)
+let drop = vector(5)
 let drop[0] = 0.125
 let drop[1] = 0.125
 let drop[2] = 0.125
 let drop[3] = 0.125
+let drop[4] = 0.125
 * photodiode charge: cycle 0 transfers a known current for 85 ns, which gives
 * the column drop per unit of photocurrent; every later cycle's current is
 * then set for its column drop
@@ -45,7 +47,7 @@ let ncycles = length(drop) + 1
 let calcurrent = 0.12u
 let tgain = tstart + period - 20n
 stop when time = $&tgain
-let tstop = tstart+5*period+0.5u
+let tstop = tstart+6*period+0.5u
 tran 1n $&tstop uic
 let tsample0 = tstart + thigh
 meas tran colreset0 find v(col) at=$&tsample0
@@ -75,7 +77,7 @@ alter @ipd[pwl] = pulses
 resume
 
 let k = 1
-while k < 5
+while k < 6
   let tsearch = tstart + k*period + 1u
   meas tran te when v(xdut.p1e)=v(half) fall=1 td=$&tsearch
   meas tran ts when v(xdut.p2)=v(half) fall=1 td=$&te

@@ -95,7 +95,8 @@ sooner than 50 ns after its rising edge and no later than 600 ns before its
 falling edge, so that P2 has ended and the column has settled again after the
 switched pair moves between COL and CFB before the reset level is sampled. A
 change inside that window corrupts nothing; a change outside it corrupts the
-cycle in progress. No bench yet changes the pins at the window's limits.
+cycle in progress, and the next cycle is correct again. The ``pins`` bench
+changes the pins at both limits and during P2 at every corner.
 
 Ranges
 ------
@@ -123,9 +124,9 @@ Ranges
      - 0.5 V to 1.7 V
 
 Each alpha gives the range a maximally flat closed-loop response; the
-derivation from measured unit-gain frequencies is in ``doc/alpha.rst``. Every
-other code is meant to be stable in both ranges, but the 32-state sweep that
-shows it is not built yet.
+derivation from measured unit-gain frequencies is in ``doc/alpha.rst``. The
+other codes are for test; ``doc/stability_sweep.rst`` records the margin and
+peaking of all 16 codes in both ranges at tt.
 
 Characteristics
 ---------------

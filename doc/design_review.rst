@@ -63,7 +63,8 @@ state in this release.
      - Nulling resistor in both op-amps, A1's second pole above 4 w1 with
        its reset load, alpha restated from measured responses.
      - stab at every corner (``a1_pm_deg``, ``g2_pm_deg``,
-       ``g2_peak_db``). The sweep of all 32 states is not built yet.
+       ``g2_peak_db``); ``make sweep`` runs all 32 states at tt and records
+       them in ``doc/stability_sweep.rst``.
    * - DR-6
      - With vpix following a 3.0 V supply, the column resets near 0.6 V at
        ss_cold and the gain-2 full scale has no room for the sink.
@@ -94,8 +95,9 @@ state in this release.
        corrupts that cycle.
      - medium
      - Pins change only inside a window at the MCLK pin (R2-2).
-     - Not covered yet: the 32-state sweep and the pin-change bench are on
-       the pending list.
+     - ``make sweep`` (all 32 states, recorded); the ``pins`` bench changes
+       G8 during P2 in one cycle and judges the next (row
+       ``pin_change_window``, 1 % of full scale).
    * - DR-10
      - 17 divider units include three single units, so the divider cannot
        be common-centroid.
@@ -121,9 +123,10 @@ state in this release.
      - A gain change allowed late in P1E dips the column just before it is
        sampled, and P1E is not a pin, so a user cannot keep the rule.
      - medium
-     - The window is defined at the MCLK pin, with a least delay after its
-       rising edge and a least time before its falling edge.
-     - Not built yet: the pin-change bench is on the pending list.
+     - The window is defined at the MCLK pin: from 50 ns after its rising
+       edge to 600 ns before its falling edge.
+     - The ``pins`` bench changes G8 and the alpha pins at both limits in
+       both directions, at every corner (row ``pin_change_window``).
    * - R2-3
      - With 1 TOhm DC paths, picoamps of switch leakage at ff_hot move OUT
        by volts while SUM still matches, so the operating-point check passes

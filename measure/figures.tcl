@@ -24,21 +24,24 @@ proc figures::cycle_names {cycles} {
     return $names
 }
 
-# func: one judged cycle a gain, errors in % of that range's full scale
-proc figures::func {raw gains} {
+# func: judged cycles with their gains, errors in % of that range's full scale
+proc figures::func {raw cycles gains} {
+    if {[llength $cycles] != [llength $gains]} {
+        error "every judged cycle needs its gain"
+    }
     set result [dict create]
     set errors {}
-    set cycle 1
-    foreach gain $gains {
+    foreach cycle $cycles gain $gains {
         set error [error_pct_fs [dict get $raw held_$cycle] [dict get $raw baseline_$cycle] $gain \
                        [dict get $raw reset_$cycle] [dict get $raw signal_$cycle] [fullscale $gain]]
         dict set result err${cycle}_pct_fs $error
         dict set result out${cycle}_v [dict get $raw held_$cycle]
         lappend errors $error
-        incr cycle
     }
     dict set result err_pct_fs [expr {abs([measure::worst $errors magnitude])}]
-    dict set result idd_ua [expr {-1e6 * ([dict get $raw ichannel] + [dict get $raw icolumn])}]
+    if {[dict exists $raw ichannel]} {
+        dict set result idd_ua [expr {-1e6 * ([dict get $raw ichannel] + [dict get $raw icolumn])}]
+    }
     return $result
 }
 
@@ -100,8 +103,11 @@ proc figures::inl {raw cycles fullscale} {
         out_low_v [lindex $y 0] out_high_v [lindex $y end]
 }
 
-# supply: the same column signal at the low and the high supply
-proc figures::supply {raw low high vlow vhigh} {
+# supply: the same column signal at the low and the high supply. The column
+# sink's bias moves a little with VDD, so the column difference is not held
+# to better than about 0.2 %; the shift is taken for a fixed column-line
+# signal by removing the gain times the change of that difference.
+proc figures::supply {raw low high vlow vhigh gain} {
     foreach {cycle volts} [list $low $vlow $high $vhigh] {
         if {abs([dict get $raw supply_$cycle] - $volts) > 0.01} {
             error "cycle $cycle ran at [dict get $raw supply_$cycle] V, not $volts V"
@@ -109,7 +115,9 @@ proc figures::supply {raw low high vlow vhigh} {
     }
     set dlow [expr {[dict get $raw reset_$low] - [dict get $raw signal_$low]}]
     set dhigh [expr {[dict get $raw reset_$high] - [dict get $raw signal_$high]}]
-    dict create shift8_mv [expr {1e3 * abs([dict get $raw held_$high] - [dict get $raw held_$low])}] \
+    set moved [expr {[dict get $raw held_$high] - [dict get $raw held_$low]}]
+    dict create shift8_mv [expr {1e3 * abs($moved - $gain * ($dhigh - $dlow))}] \
+        raw_shift8_mv [expr {1e3 * abs($moved)}] \
         col_low_v $dlow col_high_v $dhigh col_match_pct [expr {100.0 * abs($dhigh - $dlow) / $dlow}]
 }
 

@@ -21,7 +21,12 @@ set log [run_file run.log]
 switch -- $bench {
     func {
         set raw [measure::read_log $log [list {*}[figures::cycle_names {1 2 3}] ichannel icolumn]]
-        emit [figures::func $raw {8 2 8}]
+        emit [figures::func $raw {1 2 3} {8 2 8}]
+    }
+    pins {
+        set cycles {1 2 3 4 5 7}
+        set raw [measure::read_log $log [figures::cycle_names $cycles]]
+        emit [figures::func $raw $cycles {8 2 8 2 8 2}]
     }
     gain {
         set names [figures::cycle_names {1 2 3 4}]
@@ -39,9 +44,9 @@ switch -- $bench {
         emit [figures::inl [measure::read_log $log [figures::cycle_names $cycles]] $cycles 2.0]
     }
     supply {
-        set names [figures::cycle_names {1 4}]
-        lappend names supply_1 supply_4
-        emit [figures::supply [measure::read_log $log $names] 1 4 3.0 3.6]
+        set names [figures::cycle_names {2 5}]
+        lappend names supply_2 supply_5
+        emit [figures::supply [measure::read_log $log $names] 2 5 3.0 3.6 8.0]
     }
     settle {
         set names {}

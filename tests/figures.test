@@ -22,25 +22,34 @@ proc cycles {gains drops errors} {
 }
 
 test func-known {an error of 10 mV at gain 8 is 0.5% of 2 V} -body {
-    set result [figures::func [cycles {8 2 8} {0.125 0.3 0.125} {0.01 0 0}] {8 2 8}]
+    set result [figures::func [cycles {8 2 8} {0.125 0.3 0.125} {0.01 0 0}] {1 2 3} {8 2 8}]
     list [near [dict get $result err_pct_fs] 0.5 1e-9] [near [dict get $result idd_ua] 98.0 1e-9]
 } -result {1 1}
 
 test func-gain2-scale {an error of 12 mV at gain 2 is 1% of 1.2 V} -body {
-    set result [figures::func [cycles {8 2 8} {0.125 0.3 0.125} {0 -0.012 0}] {8 2 8}]
+    set result [figures::func [cycles {8 2 8} {0.125 0.3 0.125} {0 -0.012 0}] {1 2 3} {8 2 8}]
     near [dict get $result err_pct_fs] 1.0 1e-9
 } -result 1
 
 test func-worst-both-orders {the worst cycle is found first or last} -body {
-    set a [figures::func [cycles {8 2 8} {0.125 0.3 0.125} {0.004 0 -0.01}] {8 2 8}]
-    set b [figures::func [cycles {8 2 8} {0.125 0.3 0.125} {-0.01 0 0.004}] {8 2 8}]
+    set a [figures::func [cycles {8 2 8} {0.125 0.3 0.125} {0.004 0 -0.01}] {1 2 3} {8 2 8}]
+    set b [figures::func [cycles {8 2 8} {0.125 0.3 0.125} {-0.01 0 0.004}] {1 2 3} {8 2 8}]
     list [near [dict get $a err_pct_fs] 0.5 1e-9] [near [dict get $b err_pct_fs] 0.5 1e-9]
 } -result {1 1}
 
 test func-missing {a cycle's value missing fails} -body {
     set raw [cycles {8 2} {0.125 0.3} {0 0}]
-    figures::func $raw {8 2 8}
+    figures::func $raw {1 2 3} {8 2 8}
 } -returnCodes error -match glob -result {*held_3*}
+
+test func-cycles-gains {a judged cycle without its gain fails} -body {
+    figures::func [cycles {8 2 8} {0.125 0.3 0.125} {0 0 0}] {1 2 3} {8 2}
+} -returnCodes error -result {every judged cycle needs its gain}
+
+test func-picked-cycles {only the judged cycles count} -body {
+    set result [figures::func [cycles {8 2 8} {0.125 0.3 0.125} {0 0.5 0.01}] {1 3} {8 8}]
+    near [dict get $result err_pct_fs] 0.5 1e-9
+} -result 1
 
 proc gain_raw {g8 g2} {
     set raw [dict create]
@@ -111,14 +120,21 @@ proc supply_raw {low high} {
 }
 
 test supply-both-orders {the shift is a magnitude either way} -body {
-    list [near [dict get [figures::supply [supply_raw 1.500 1.503] 1 4 3.0 3.6] shift8_mv] 3.0 1e-9] \
-        [near [dict get [figures::supply [supply_raw 1.503 1.500] 1 4 3.0 3.6] shift8_mv] 3.0 1e-9]
+    list [near [dict get [figures::supply [supply_raw 1.500 1.503] 1 4 3.0 3.6 8.0] shift8_mv] 3.0 1e-9] \
+        [near [dict get [figures::supply [supply_raw 1.503 1.500] 1 4 3.0 3.6 8.0] shift8_mv] 3.0 1e-9]
+} -result {1 1}
+
+test supply-column-moved {a column difference 0.5 mV larger explains 4 mV of the shift} -body {
+    set raw [supply_raw 1.500 1.505]
+    dict set raw signal_4 0.8745
+    set result [figures::supply $raw 1 4 3.0 3.6 8.0]
+    list [near [dict get $result shift8_mv] 1.0 1e-6] [near [dict get $result raw_shift8_mv] 5.0 1e-6]
 } -result {1 1}
 
 test supply-wrong-level {a run at the wrong supply fails} -body {
     set raw [supply_raw 1.5 1.5]
     dict set raw supply_4 3.3
-    figures::supply $raw 1 4 3.0 3.6
+    figures::supply $raw 1 4 3.0 3.6 8.0
 } -returnCodes error -match glob -result {cycle 4 ran at 3.3 V*}
 
 # a step of 1 V from 0.5 V with tau = 100 ns starting at 1 us, two steps

@@ -1,0 +1,93 @@
+hazel_column pin changes at the limits of their window
+* G8 and the alpha pins change while MCLK is high, at the window's limits:
+* 50 ns after MCLK rises (cycles 2 and 5) and 600 ns before it falls (cycles
+* 3 and 4). In cycle 6 G8 changes during P2, which spoils that cycle alone;
+* cycle 7 is judged after it.
+.include channel.inc
+.include ../spice/channel.spice
+.csparam tstart={tstart} thigh={thigh} period={period}
+xdut vdd 0 col vob iref mclk g8 a3 a2 a1 a0 out sample hazel_column
+vmclkn mclkn 0 pulse(0 1 {tstart} 5n 5n {thigh} {period})
+vrstn rstn 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
+vtxn txn 0 pulse(0 1 {tstart+thigh+50n} 5n 5n 120n {period})
+vrange range 0 pwl(0 1
++ {tstart+2*period+50n} 1 {tstart+2*period+55n} 0
++ {tstart+3*period+thigh-600n} 0 {tstart+3*period+thigh-595n} 1
++ {tstart+4*period+thigh-600n} 1 {tstart+4*period+thigh-595n} 0
++ {tstart+5*period+50n} 0 {tstart+5*period+55n} 1
++ {tstart+6*period+thigh+0.7u} 1 {tstart+6*period+thigh+0.705u} 0)
+* photodiode: photocurrent drawn during the transfer pulse, and 2 fF of its
+* own capacitance. Between pulses its node rests near the transfer gate's
+* cut-off. The capacitance keeps the gate's falling edge from throwing the
+* node low, where the gate would leak the floating diffusion; more of it
+* would take charge from the floating diffusion when a large signal leaves
+* the diffusion below the cut-off.
+cpd pd 0 2f
+ipd pd 0 pwl(0 0 {tstart+thigh+65n} 0 {tstart+thigh+70n} 0.12u {tstart+thigh+145n} 0.12u {tstart+thigh+150n} 0)
+rpin pd pinbias 1t
+vpinbias pinbias 0 2
+
+.control
+save v(col) v(sample) v(vob) v(xdut.p1e) v(xdut.p2) v(half) v(xpix.fd) v(pd)
+let drop = vector(7)
+let drop[0] = 0.125
+let drop[1] = 0.3
+let drop[2] = 0.125
+let drop[3] = 0.3
+let drop[4] = 0.125
+let drop[5] = 0.125
+let drop[6] = 0.3
+* photodiode charge: cycle 0 transfers a known current for 85 ns, which gives
+* the column drop per unit of photocurrent; every later cycle's current is
+* then set for its column drop
+let ncycles = length(drop) + 1
+let calcurrent = 0.12u
+let tgain = tstart + period - 20n
+stop when time = $&tgain
+let tstop = tstart+8*period+0.5u
+tran 1n $&tstop uic
+let tsample0 = tstart + thigh
+meas tran colreset0 find v(col) at=$&tsample0
+let perunit = (colreset0 - v(col)[length(time)-1]) / calcurrent
+let perua = perunit*1u
+echo "column_v_per_ua = $&perua"
+let pulses = vector(8*ncycles)
+let k = 0
+while k < ncycles
+  let ttx = tstart + k*period + thigh + 50n
+  if k = 0
+    let current = calcurrent
+  else
+    let current = drop[k-1]/perunit
+  end
+  let pulses[8*k] = ttx + 15n
+  let pulses[8*k+1] = 0
+  let pulses[8*k+2] = ttx + 20n
+  let pulses[8*k+3] = current
+  let pulses[8*k+4] = ttx + 95n
+  let pulses[8*k+5] = current
+  let pulses[8*k+6] = ttx + 100n
+  let pulses[8*k+7] = 0
+  let k = k + 1
+end
+alter @ipd[pwl] = pulses
+resume
+
+let k = 1
+while k < 8
+  let tsearch = tstart + k*period + 1u
+  meas tran te when v(xdut.p1e)=v(half) fall=1 td=$&tsearch
+  meas tran ts when v(xdut.p2)=v(half) fall=1 td=$&te
+  let thold = ts + 0.2u
+  meas tran vr find v(col) at=$&te
+  meas tran vs find v(col) at=$&ts
+  meas tran held find v(sample) at=$&thold
+  meas tran base find v(vob) at=$&ts
+  echo "reset_$&k = $&vr"
+  echo "signal_$&k = $&vs"
+  echo "held_$&k = $&held"
+  echo "baseline_$&k = $&base"
+  let k = k + 1
+end
+.endc
+.end
