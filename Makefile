@@ -42,9 +42,10 @@ signoff: netlist
 	  signoff run $$config || exit 1; \
 	done
 
-# pixel and column load over the gain-2 full scale, every corner
+# pixel and column load over the gain-2 full scale at ss_cold, where the sink
+# has the least room (the row pixel_sink_margin holds it at every corner)
 headroom: netlist
-	signoff sim signoff/hazel_column.toml pixel_headroom
+	signoff sim signoff/hazel_column.toml pixel_headroom --corner ss_cold
 
 # loop margins and peaking of every alpha code in both ranges at tt; the
 # result is recorded in doc/stability_sweep.rst. The rows' limits hold for the

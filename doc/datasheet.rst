@@ -131,7 +131,91 @@ peaking of all 16 codes in both ranges at tt.
 Characteristics
 ---------------
 
-RESULTS_SUMMARY
+Worst figures over the corners of the signoff run recorded in
+``doc/results.rst`` (schematic; tt is 3.3 V and 27 C, ss is 3.0 V and ff
+3.6 V, each at -40 C and 105 C; vpix 3.2 V, 3.3 V and 3.4 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - limit
+     - worst
+     - where
+   * - gain error, gain 2
+     - within ±0.5 %
+     - +0.018 %
+     - ff_cold
+   * - gain error, gain 8
+     - within ±0.5 %
+     - +0.091 %
+     - ff_cold
+   * - gain error, 20 mismatch samples, gain 2 / gain 8
+     - within ±0.5 %
+     - -0.13 % / -0.17 %
+     - tt
+   * - held output error, both ranges, mid-scale
+     - 1 % of full scale
+     - 0.48 %
+     - ff_cold
+   * - gain-8 settling, 1 V step to 0.1 %
+     - 1.5 us
+     - 1.23 us
+     - ss_hot
+   * - gain-8 settling at 125 C
+     - 1.5 us (stretch)
+     - 1.28 us
+     - ss_cold
+   * - gain-8 INL, 0.5 V to 2.5 V, 17 levels, 3.0 V
+     - 0.2 % of full scale
+     - 0.010 %
+     - ss, -40 C
+   * - input-referred noise, gain 8, 105 C (estimate)
+     - 300 uV rms
+     - 208 uV rms
+     - ff_hot
+   * - output shift, 3.0 V to 3.6 V, gain 8, fixed column signal
+     - 5 mV
+     - 4.75 mV
+     - tt
+   * - supply current, 3.3 V, 27 C (VDD and the column current)
+     - 150 uA
+     - 94.8 uA
+     - tt
+   * - output offset sigma at gain 8, 20 samples
+     - 1 mV (stretch)
+     - 1.21 mV, missed
+     - tt
+   * - phase margin, A1 / A2 in their reset loops
+     - 45 deg
+     - 77 / 87 deg
+     - ss_cold
+   * - phase margin, composite at gain 8 / gain 2
+     - 45 deg
+     - 63 / 52 deg
+     - ss_cold
+   * - closed-loop peaking, gain 8 / gain 2
+     - 1 dB
+     - 0.08 / 0.54 dB
+     - ff_hot
+   * - column difference at the gain-2 full scale, sink saturated
+     - 0.6 V, 50 mV above saturation
+     - 0.604 V, 370 mV
+     - ff_hot, ss_cold
+   * - pin changes at the window's limits
+     - 1 % of full scale
+     - 0.48 %
+     - ff_cold
+
+.. figure:: closed_loop.png
+
+   Closed-loop response from the column to OUT at tt, both ranges with their
+   stated codes (``stab`` bench, schematic).
+
+.. figure:: settling.png
+
+   Gain-8 output steps at tt after a 0.5 V and a 2.5 V previous sample, with
+   the real pixel and transfer pulse (``settle`` bench, schematic).
 
 Noise is an estimate. ngspice has no periodic noise analysis and its devices
 are silent in transient, so the ``noise`` bench integrates .noise in the

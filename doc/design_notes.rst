@@ -141,6 +141,17 @@ Final value of a settling step
    history before its long phase and moves the final value by the gain
    times the remaining column difference.
 
+Supply shift against its budget
+   The channel's own output shift from 3.0 V to 3.6 V is 4.8 mV at tt
+   against a plan budget of 2 mV (limit 5 mV). The summing node's and the
+   ADC gate's injected charges follow the gate drive, which is VDD. The first
+   supply bench also compared a cycle that followed the calibration cycle
+   with one that followed a like cycle, and the soft reset's memory moved the
+   column difference by 0.9 %, which read as 13 mV. The bench now judges two
+   cycles that each follow a like cycle, and removes the gain times the
+   remaining change of the column difference (0.14 % at tt, from the sink's
+   bias), so the figure is for a fixed column-line signal.
+
 ngspice traps
    ``{param}`` is not expanded inside ``.control`` (``.csparam`` carries the
    timing there). A ``save`` line limits every later analysis, so the

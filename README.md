@@ -27,7 +27,28 @@ from the schematics with the kit's junction areas and estimated wire loads.
 No layout is drawn yet, so no figure comes from an extracted layout, and the
 model is not built. `doc/results.rst` has every row at every corner.
 
-RESULTS_TABLE
+| row | limit | worst | where |
+|---|---|---|---|
+| held output error, typical (function_typical) | at most 1 % of full scale | 0.36 % | tt |
+| held output error, every corner (function_corners) | at most 1 % of full scale | 0.48 % | ff_cold |
+| gain error, gain 2 | within ±0.5 % | +0.018 % | ff_cold |
+| gain error, gain 8 | within ±0.5 % | +0.091 % | ff_cold |
+| gain error over 20 mismatch samples, gain 2 / gain 8 | within ±0.5 % | -0.13 % / -0.17 % | tt |
+| gain-8 settling of a 1 V step to 0.1 % | at most 1.5 us | 1.23 us | ss_hot |
+| gain-8 INL, 17 levels, 3.0 V | at most 0.2 % of full scale | 0.010 % | ss, -40 C |
+| input-referred noise at gain 8, 105 C (estimate) | at most 300 uV rms | 208 uV | ff_hot |
+| output shift, 3.0 V to 3.6 V, gain 8 | at most 5 mV | 4.75 mV | tt |
+| supply current at 3.3 V, 27 C | at most 150 uA | 94.8 uA | tt |
+| phase margin: A1 reset loop / A2 reset loop | at least 45 deg | 77 / 87 deg | ss_cold |
+| phase margin: composite at gain 8 / gain 2 | at least 45 deg | 63 / 52 deg | ss_cold |
+| closed-loop peaking at gain 8 / gain 2 | at most 1 dB | 0.08 / 0.54 dB | ff_hot |
+| offset sigma at gain 8, 20 samples (stretch) | at most 1 mV | 1.21 mV, missed | tt |
+| gain-8 settling at 125 C (stretch) | at most 1.5 us | 1.28 us | ss_cold |
+| model agreement and 256-step ramp INL | | not built | |
+
+Every figure is from the schematic. The 20-sample rows use the kit's
+mismatch models with fixed seeds. Noise is an estimate from .noise in each
+phase's static configuration with the sampled terms added.
 
 Open items, with their reasons, are in `signoff/pending`; CI prints it.
 
