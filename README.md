@@ -74,7 +74,8 @@ the run ends SIGNOFF OPEN.
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice | every bench |
 | xschem | leaf-cell netlists, in batch |
-| tclsh with tcllib | measurement code and its tcltest cases |
+| tclsh with tcllib | measurement code and its tcltest cases; `make results` |
+| gnuplot | `make plots`, the datasheet's curves (not used by CI) |
 | IHP SG13G2 kit in $PDK_ROOT | models, symbols |
 
 ## Files
@@ -86,4 +87,4 @@ the run ends SIGNOFF OPEN.
 | `benches/` | channel benches; `benches/blocks/` block benches |
 | `measure/` | figures from bench runs (Tcl), with `tests/` |
 | `signoff/` | configuration, the locked limits and the open items (`pending`) |
-| `doc/` | datasheet, design notes and design review |
+| `doc/` | datasheet, choice of alpha, results, stability sweep, design notes and design review |
