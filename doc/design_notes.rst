@@ -69,6 +69,25 @@ Nulling resistor against temperature
    zero near 20 MHz to the amplify response, so A1 uses 5.5 kOhm and its
    second pole is measured apart from the switch's.
 
+Runs at other supplies
+----------------------
+
+While the blocks were designed, some block benches were run once outside CI,
+through scratch configurations, at supplies the locked corners do not pair
+with their process and temperature. None of them stopped a block or missed
+its target:
+
+- ``biasbank_op`` and ``pixel_headroom`` at ff_cold and ff_hot with VDD at
+  3.0 V, at ss_cold and ss_hot with VDD at 3.6 V, and at ff corners with vpix
+  at 3.2 V: the lowest column reset was 1.270 V, with 344 mV of sink margin.
+- ``ota_a1_ac`` and ``ota_a2_ac`` at ff_hot with 3.0 V and ss_cold with
+  3.6 V: no figure moved by more than 0.3 dB or 1 degree.
+- ``clockgen_tran`` and ``switch_ron`` at ff_hot with 3.0 V: every gap was
+  8.2 ns or more, and every on-resistance stayed inside its ss_hot value.
+
+The other blocks, and the passives against the transistors, have not been
+run at such crossings.
+
 Bench traps
 -----------
 
