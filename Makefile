@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 RUN := build/signoff/hazel_column/spec
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
-.PHONY: all netlist test unit demo signoff headroom sweep plots results clean
+.PHONY: all netlist lvs-netlist test unit demo signoff headroom sweep plots results clean
 
 all: netlist
 
@@ -24,6 +24,20 @@ build/netlist/%.spice: xschem/%.sch
 	HOME=$(abspath build/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(notdir $@) $< > $@.log 2>&1
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt line"; cat $@.log; exit 1; }
+
+# LVS views: the same netlists without the kit's cparasitic wire estimates,
+# which LVS refuses as ideal elements; the simulated netlists keep them
+CORE_LEAVES := ota_a1 ota_a2 sum_reset alpha_array gain_array
+
+build/lvs/%.spice: build/netlist/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/cparasitic/d' -e '/^\.end$$/d' $< > $@
+
+build/lvs/core.spice: $(addprefix build/lvs/,$(addsuffix .spice,$(CORE_LEAVES))) spice/composite.spice spice/core.spice
+	cat $(filter build/lvs/%,$^) > $@
+	sed -e '/^\.include/d' -e '/cparasitic/d' spice/composite.spice spice/core.spice >> $@
+
+lvs-netlist: build/lvs/core.spice
 
 # measurement code
 unit:
