@@ -3,8 +3,10 @@
 * blocks and wiring of spice/composite.spice, core.spice and channel.spice.
 * The DC paths are no larger than they need to be, because the switches'
 * junction leakage flows through them: with 1 TOhm a picoamp on SUM or X moves
-* the op-amp outputs by a volt. X carries the divider's code switches, 64 pA
-* at 105 C, so it gets 100 MOhm (a pole near 5 kHz); SUM gets 1 GOhm.
+* the op-amp outputs by a volt. X carries the divider's code switches, up to
+* 0.3 nA at ff and 105 C, so it gets 30 MOhm (its zero with C_alpha1 near
+* 50 kHz, under the 100 kHz where peaking is read). SUM carries the reset
+* switch and its dummy and gets 100 MOhm (a pole near 700 Hz).
 
 .subckt composite_probed SUM VOB OUT A0 A1 A2 A3 P1E P1EB VBP VBPC VDD VSS
 xa1 VOB SUM OUT1A VBP VBPC VDD VSS ota_a1
@@ -13,12 +15,12 @@ iprobe1 0 OUT1 dc 0 ac 0
 xa2 OUT1 X OUTA VBP VBPC VDD VSS ota_a2
 vprobe2 OUT OUTA dc 0 ac 0
 iprobe2 0 OUT dc 0 ac 0
-xreset SUM OUT1 P1E P1EB VSS sum_reset
+xreset SUM OUT1 P1EB VBP VDD VSS sum_reset
 xalpha OUT X A0 A1 A2 A3 P1E P1EB VDD VSS alpha_array
 xwout1 OUT1 VSS cparasitic C=8f
 xwout OUT VSS cparasitic C=25f
-rdcsum OUT1 SUM 1g noisy=0
-rdcx OUT X 100meg noisy=0
+rdcsum OUT1 SUM 100meg noisy=0
+rdcx OUT X 30meg noisy=0
 .ends composite_probed
 
 .subckt core_probed COL CFB SW2 VOB OUT A0 A1 A2 A3 P1E P1EB VBP VBPC VDD VSS

@@ -69,6 +69,46 @@ Nulling resistor against temperature
    zero near 20 MHz to the amplify response, so A1 uses 5.5 kOhm and its
    second pole is measured apart from the switch's.
 
+Charge on the summing node
+--------------------------
+
+The held output at gain 8 sat 5 mV to 10.5 mV above its ideal value over
+the corners and moved 4.75 mV at tt between 3.0 V and 3.6 V. The figures
+below are the held output's error from VOB + 8 (V_reset - V_signal) at 3.0 V
+and 3.6 V, from scratch copies of the supply bench with the pixel of that
+time, through ``signoff sim`` on the schematic. Dark runs had no
+photocurrent, so their column difference is the transfer gate's own.
+
+Attempt 1, the old switch and its dummy
+   A 2u/0.45u switch driven by P1E (0 V to VDD) with a 1u dummy on P1EB gave
+   +7.3 mV and +12.1 mV at tt. Without the dummy it gave +43.2 mV and
+   +58.0 mV, about 11 fC on SUM. Both terms follow VDD with different
+   intercepts, because the dummy's edge arrives while the switch still
+   conducts, so no dummy width nulls both the offset and the slope.
+
+Attempt 2, a wider dummy
+   A 1.5u dummy held the slope at tt (-11.0 mV and -11.4 mV), but the shift
+   was 3.5 mV at ss_hot and 4.2 mV at ff_hot. Rejected.
+
+Attempt 3, a gate level that does not follow VDD
+   A local inverter puts the switch's gate high level on GHIGH, two stacked
+   0.5u/4u diodes fed by one 1 uA bias unit (2.10 V to 2.38 V over the
+   corners, within 2 mV over 3.0 V to 3.6 V), and a second inverter turns the
+   dummy on from the switch's own gate once that is low. The shift stayed:
+   in the dark 3.4 mV at tt and 7.5 mV at ss_hot. The driver's pull-down
+   still followed VDD through its P1EB gate, so the switch's falling edge,
+   and with it the split of the channel charge between SUM and OUT1, did.
+
+Attempt 4, a starved falling edge
+   The driver's pull-down is starved by a mirror of the diode stack (8 uA),
+   so the edge is the same at any VDD. The dark shift fell to 0.36 mV at tt,
+   0.15 mV at ss_hot and 0.45 mV at ff_hot. The dummy was then sized on the
+   held offset: 2.0u gave +4.0 mV at tt and +7.3 mV at ss_cold, 2.6u gave
+   -4.0 mV and -0.2 mV, and 2.3u is kept. The switch is 4u/0.45u, because
+   its overdrive is now about 1 V, and measures 2.23 kOhm at worst
+   (``switch_ron``, ff_hot). The supply bench with this cell and the new
+   pixel gives 0.24 mV at tt and 0.76 mV at worst (ff_cold).
+
 Runs at other supplies
 ----------------------
 
@@ -90,6 +130,16 @@ run at such crossings.
 
 Bench traps
 -----------
+
+Room in the operating point of the probed copy
+   stab_op_outputs read 19.7 mV against its 20 mV at ff_hot, and 27.7 mV
+   once the new reset switch had moved the dark offset of the clocked run.
+   X leaks about 0.29 nA at ff_hot, and through the 100 MOhm DC path from
+   OUT this held OUT 29 mV above X in the operating point, while the clocked
+   OUT sits at VOB plus the held offset. X's path is now 30 MOhm, whose zero
+   with C_alpha1 lies near 50 kHz, under the 100 kHz where peaking is read,
+   and SUM's is 100 MOhm (corner with C_F near 6.4 kHz). The check stays at
+   20 mV.
 
 A measure named after a node
    In ngspice ``meas ... vbp`` replaced the vector of node ``vbp``, and later

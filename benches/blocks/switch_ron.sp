@@ -6,8 +6,10 @@ rhigh high_src high 1k
 vlow low_src 0 0
 rlow low_src low 1k
 
-* sum_reset, SUM 0.4 to 1.0 V
-xsum sum_node sum_out1 high low 0 sum_reset
+* sum_reset, SUM 0.4 to 1.0 V, its gate level from the bias bank
+iref vdd iref 5u
+xbank vdd iref vbn vbnc vbp vbpc 0 biasbank
+xsum sum_node sum_out1 low vbp vdd 0 sum_reset
 vsum sum_node 0 0.7
 vsum_test sum_out1 sum_node 10m
 
