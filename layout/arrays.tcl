@@ -1,0 +1,610 @@
+namespace eval arrays {}
+
+proc arrays::um {value} {
+    format %.3f [expr {round($value * 200.0) / 200.0}]
+}
+
+proc arrays::rect {layer x1 y1 x2 y2} {
+    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
+    paint $layer
+}
+
+# rectangle around a centre
+proc arrays::patch {layer xc yc width height} {
+    rect $layer [expr {$xc - $width / 2.0}] [expr {$yc - $height / 2.0}] \
+        [expr {$xc + $width / 2.0}] [expr {$yc + $height / 2.0}]
+}
+
+proc arrays::pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc arrays::via_stack {top xc yc size} {
+    set layers {metal1 via1 via2 via3 via4 via5 via6}
+    set count [dict get {metal5 4 metal6 5 metal7 6} $top]
+    foreach layer [lrange $layers 0 $count] {
+        patch $layer $xc $yc $size $size
+    }
+}
+
+# unit capacitor centred on (xc, yc)
+proc arrays::unit {name side xc yc} {
+    set half [expr {$side / 2.0 + 0.6}]
+    box values [um [expr {$xc - $half}]]um [um [expr {$yc - $half}]]um \
+        [um [expr {$xc - $half}]]um [um [expr {$yc - $half}]]um
+    magic::gencell sg13g2::cap_cmim $name w $side l $side
+}
+
+# every group's centroid must sit on the array centre
+proc arrays::check_centroids {cell places xc yc} {
+    dict for {group points} $places {
+        set sx 0.0
+        set sy 0.0
+        foreach {x y} $points {
+            set sx [expr {$sx + $x}]
+            set sy [expr {$sy + $y}]
+        }
+        set count [expr {[llength $points] / 2}]
+        set dx [expr {$sx / $count - $xc}]
+        set dy [expr {$sy / $count - $yc}]
+        if {abs($dx) > 0.001 || abs($dy) > 0.001} {
+            error "$cell: centroid of $group is off the centre by ($dx, $dy) um"
+        }
+    }
+}
+
+# ring of substrate tie under a TopMetal1 ring, joined at the corners
+proc arrays::vss_ring {x1 y1 x2 y2 width} {
+    set half [expr {$width / 2.0}]
+    foreach {layer grow} {metal6 0 metal1 -0.8 psd -0.8} {
+        set inner [expr {$half + $grow}]
+        rect $layer [expr {$x1 - $inner}] [expr {$y1 - $inner}] [expr {$x2 + $inner}] [expr {$y1 + $inner}]
+        rect $layer [expr {$x1 - $inner}] [expr {$y2 - $inner}] [expr {$x2 + $inner}] [expr {$y2 + $inner}]
+        rect $layer [expr {$x1 - $inner}] [expr {$y1 - $inner}] [expr {$x1 + $inner}] [expr {$y2 + $inner}]
+        rect $layer [expr {$x2 - $inner}] [expr {$y1 - $inner}] [expr {$x2 + $inner}] [expr {$y2 + $inner}]
+    }
+    set tie [expr {$half - 1.0}]
+    rect psc [expr {$x1 - $tie}] [expr {$y1 - $tie}] [expr {$x2 + $tie}] [expr {$y1 + $tie}]
+    rect psc [expr {$x1 - $tie}] [expr {$y2 - $tie}] [expr {$x2 + $tie}] [expr {$y2 + $tie}]
+    rect psc [expr {$x1 - $tie}] [expr {$y1 + $half}] [expr {$x1 + $tie}] [expr {$y2 - $half}]
+    rect psc [expr {$x2 - $tie}] [expr {$y1 + $half}] [expr {$x2 + $tie}] [expr {$y2 - $half}]
+    foreach x [list $x1 $x2] {
+        foreach y [list $y1 $y2] {
+            via_stack metal6 $x $y [expr {$width - 1.6}]
+        }
+    }
+}
+
+proc draw_gain_array {} {
+    set side 12.86
+    set gap 4.0
+    set plate [expr {$side + 1.2}]
+    set pitch [expr {$plate + $gap}]
+    set track 0.6
+    set trunk 0.5
+    set ring 3.0
+
+    cellname create gain_array
+    load gain_array
+    box values 0 0 0 0
+
+    # rows from south; S sampling, F feedback, W switched
+    set layout {
+        {S S W}
+        {S F S}
+        {W S S}
+    }
+    set nets {S COL F CFB W SW2}
+    set edge [expr {2 * $pitch + $plate / 2.0}]
+    set ring_line [expr {$edge + 3.0 + $ring / 2.0}]
+
+    # trunks in the west channel
+    set channel [expr {-1.5 * $pitch}]
+    set trunk_x [dict create COL [expr {$channel - 1.1}] CFB $channel SW2 [expr {$channel + 1.1}]]
+
+    set places [dict create]
+    set tracks [dict create]
+    set index 0
+    foreach row {3 2 1} pattern $layout {
+        foreach column {1 2 3} kind $pattern {
+            set net [dict get $nets $kind]
+            set x [expr {($column - 2) * $pitch}]
+            set y [expr {($row - 2) * $pitch}]
+            dict lappend places $net $x $y
+            arrays::unit [string map {COL CSAMPLE CFB CFEEDBACK SW2 CSWITCHED} $net]_[incr index] $side $x $y
+
+            # top plate: TopVia2 at the centre, so every unit leaves alike
+            arrays::patch via6 $x $y 1.9 1.9
+
+            # bottom plate: short tab south to its track
+            set top [expr {$y - $plate / 2.0}]
+            set level [expr {$net eq "COL" ? $top - 2.8 : $top - 1.2}]
+            arrays::rect metal5 [expr {$x - 0.3}] [expr {$level - 0.3}] [expr {$x + 0.3}] $top
+            arrays::patch via4 $x $level 0.4 0.4
+            set east [expr {$x + 0.3}]
+            if {[dict exists $tracks $net,$row]} {
+                set east [expr {max($east, [lindex [dict get $tracks $net,$row] 1])}]
+            }
+            dict set tracks $net,$row [list $level $east]
+        }
+    }
+    arrays::check_centroids gain_array $places 0.0 0.0
+
+    # bottom plate tracks on Metal4, trunks on Metal5
+    set bottom [expr {-$ring_line - $ring / 2.0}]
+    set high [dict create]
+    dict for {key value} $tracks {
+        lassign [split $key ,] net row
+        lassign $value level east
+        set x [dict get $trunk_x $net]
+        arrays::rect metal4 [expr {$x - 0.3}] [expr {$level - $track / 2.0}] $east [expr {$level + $track / 2.0}]
+        arrays::patch via4 $x $level 0.4 0.4
+        if {![dict exists $high $net] || [dict get $high $net] < $level} {
+            dict set high $net $level
+        }
+    }
+    dict for {net x} $trunk_x {
+        arrays::rect metal5 [expr {$x - $trunk / 2.0}] $bottom [expr {$x + $trunk / 2.0}] [expr {[dict get $high $net] + 0.3}]
+    }
+
+    # top plate rows and spine on TopMetal2, leaving east at mid height
+    set spine [expr {1.5 * $pitch}]
+    foreach row {1 2 3} {
+        set y [expr {($row - 2) * $pitch}]
+        arrays::rect metal7 [expr {-$pitch - 1.0}] [expr {$y - 1.0}] [expr {$spine + 1.0}] [expr {$y + 1.0}]
+    }
+    arrays::rect metal7 [expr {$spine - 1.0}] [expr {-$pitch - 1.0}] [expr {$spine + 1.0}] [expr {$pitch + 1.0}]
+    set east [expr {$ring_line + $ring / 2.0}]
+    arrays::rect metal7 [expr {$spine + 1.0}] -1.0 $east 1.0
+
+    # grounded shields beside SUM, tied through the dummy below
+    foreach y {-4.0 4.0} {
+        arrays::rect metal7 [expr {$spine + 3.0}] [expr {$y - 1.0}] $east [expr {$y + 1.0}]
+        arrays::patch via6 [expr {2 * $pitch}] $y 1.9 1.9
+    }
+
+    # dummy ring, both plates tied outward to the VSS ring
+    set index 0
+    for {set row 0} {$row < 5} {incr row} {
+        for {set column 0} {$column < 5} {incr column} {
+            if {$row > 0 && $row < 4 && $column > 0 && $column < 4} continue
+            set x [expr {($column - 2) * $pitch}]
+            set y [expr {($row - 2) * $pitch}]
+            arrays::unit CDUMMY_[incr index] $side $x $y
+            if {$row == 0} {
+                set direction {0 -1}
+            } elseif {$row == 4} {
+                set direction {0 1}
+            } elseif {$column == 0} {
+                set direction {-1 0}
+            } else {
+                set direction {1 0}
+            }
+            lassign $direction dx dy
+            set reach [expr {$ring_line - 2 * $pitch}]
+            set far_x [expr {$x + $dx * $reach}]
+            set far_y [expr {$y + $dy * $reach}]
+            set tab_x [expr {$dx == 0 ? 1.0 : 0.0}]
+            set tab_y [expr {$dy == 0 ? 1.0 : 0.0}]
+            foreach layer {metal6 metal5} {
+                arrays::rect $layer [expr {min($x, $far_x) - $tab_x}] [expr {min($y, $far_y) - $tab_y}] \
+                    [expr {max($x, $far_x) + $tab_x}] [expr {max($y, $far_y) + $tab_y}]
+            }
+            arrays::patch via5 $far_x $far_y 1.0 1.0
+        }
+    }
+    arrays::vss_ring -$ring_line -$ring_line $ring_line $ring_line $ring
+
+    # ports
+    arrays::pin SUM metal7 [expr {$east - 2.0}] -1.0 $east 1.0
+    foreach net {COL CFB SW2} {
+        set x [dict get $trunk_x $net]
+        arrays::pin $net metal5 [expr {$x - $trunk / 2.0}] $bottom [expr {$x + $trunk / 2.0}] [expr {$bottom + 1.0}]
+    }
+    arrays::pin VSS metal6 [expr {-$ring_line - $ring / 2.0}] [expr {-$ring / 2.0}] [expr {-$ring_line + $ring / 2.0}] [expr {$ring / 2.0}]
+}
+
+# pads and cuts from one metal up to another (1 to 5)
+proc arrays::contact {low high xc yc} {
+    for {set level $low} {$level <= $high} {incr level} {
+        patch metal$level $xc $yc 0.4 0.4
+        if {$level < $high} {
+            patch via$level $xc $yc 0.26 0.26
+        }
+    }
+}
+
+# a kit MOS with its lower left corner at (x, y); returns the centres of its
+# source/drain strips, their top and bottom, and the gate pad beside them
+proc arrays::mos {name type width fingers length x y} {
+    set finger [expr {$width / $fingers}]
+    box values [um $x]um [um $y]um [um $x]um [um $y]um
+    magic::gencell sg13g2::$type $name w $finger l $length nf $fingers \
+        conn_gates 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    # the PMOS cell carries its well around the device
+    if {$type eq "sg13_hv_pmos"} {
+        set x [expr {$x + 0.62}]
+        set y [expr {$y + 0.44}]
+    }
+    set pitch [expr {$length + 0.38}]
+    set strips {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend strips [expr {$x + 0.15 + $k * $pitch}]
+    }
+    set bar [expr {$y + $finger + 0.40}]
+    set gate_x [expr {[lindex $strips end] + 0.75}]
+    rect metal1 [lindex $strips end] [expr {$bar - 0.08}] $gate_x [expr {$bar + 0.08}]
+    contact 1 2 $gate_x $bar
+    return [dict create strips $strips bottom [expr {$y + 0.25}] \
+        top [expr {$y + $finger + 0.11}] gate_x $gate_x gate_y $bar]
+}
+
+# M2 riser from a strip or gate pad up to a Metal3 bus
+proc arrays::riser {x from to} {
+    rect metal2 [expr {$x - 0.15}] $from [expr {$x + 0.15}] [expr {$to + 0.2}]
+    contact 2 3 $x $to
+}
+
+proc arrays::strip_riser {device k to} {
+    set x [lindex [dict get $device strips] $k]
+    set y [expr {[dict get $device top] - 0.2}]
+    contact 1 2 $x $y
+    riser $x $y $to
+}
+
+proc arrays::strip_down {device k to} {
+    set x [lindex [dict get $device strips] $k]
+    rect metal1 [expr {$x - 0.13}] $to [expr {$x + 0.13}] [dict get $device bottom]
+}
+
+# strip down to a Metal3 bus under the device
+proc arrays::strip_under {device k to} {
+    strip_down $device $k $to
+    contact 1 3 [lindex [dict get $device strips] $k] $to
+}
+
+proc draw_alpha_array {} {
+    # switch sizes as in the schematic: total width, fingers
+    set reset_w 4.0
+    set reset_nf 2
+    set dummy_w 2.0
+    set dummy_nf 1
+    set ground {1 {1.0 1} 2 {2.0 2} 4 {4.0 2} 8 {8.0 4}}
+    set short_w 0.5
+    set inverter_nw 0.5
+    set inverter_pw 1.0
+    set nlength 0.45
+    set plength 0.4
+
+    set side 5.72
+    set plate [expr {$side + 1.2}]
+    set pitch_x [expr {$plate + 4.0}]
+    set pitch_y [expr {$plate + 1.2}]
+    set ring 3.0
+
+    cellname create alpha_array
+    load alpha_array
+    box values 0 0 0 0
+
+    # columns west to east, rows south to north; point-symmetric about the
+    # centre. A alpha1, F fixed, D dummy, digits the groups. Each alpha1 unit
+    # sits in a corner with VSS plates around it, because an off group beside
+    # OUT2 would add to alpha1
+    set columns {
+        {A F 8 8 8 8}
+        {D 8 8 8 8 1}
+        {4 4 4 4 2 2}
+        {2 2 4 4 4 4}
+        {1 8 8 8 8 D}
+        {8 8 8 8 F A}
+    }
+    set nets {A OUT2 F VSS D VSS 1 BOTTOM1 2 BOTTOM2 4 BOTTOM4 8 BOTTOM8}
+    set names {A CALPHA1 F CFIXED D CDUMMY 1 CGROUP1 2 CGROUP2 4 CGROUP4 8 CGROUP8}
+    set channel_order {OUT2 BOTTOM8 BOTTOM4 BOTTOM2 BOTTOM1}
+    set gap 4.0
+    set edge_x [expr {3.5 * $pitch_x + $plate / 2.0}]
+    set edge_y [expr {3.5 * $pitch_y + $plate / 2.0}]
+    set ring_x [expr {$edge_x + 3.0 + $ring / 2.0}]
+    set ring_y [expr {$edge_y + 3.0 + $ring / 2.0}]
+    set spine_y [expr {-2.5 * $pitch_y}]
+    set outside_x [expr {$ring_x + $ring / 2.0 + 1.0}]
+
+    set places [dict create]
+    set tracks {}
+    set counts [dict create]
+    set column 0
+    foreach pattern $columns {
+        incr column
+        set x [expr {($column - 3.5) * $pitch_x}]
+
+        # two tracks east of the column 2 um apart, the southmost group's
+        # nearest, and a lone one on the side toward the array centre, off
+        # the ring and the alpha1 corners; the tabs cross no track only while
+        # each group is one run
+        set order {}
+        foreach kind $pattern {
+            set net [dict get $nets $kind]
+            if {$net in {VSS OUT2} || $net eq [lindex $order end]} continue
+            if {$net in $order} {
+                error "alpha_array: $net is split in column $column"
+            }
+            lappend order $net
+        }
+        if {[llength $order] > 2} {
+            error "alpha_array: column $column needs more than two tracks"
+        }
+        set track_x [dict create]
+        set offsets [list 0.8 [expr {$gap - 0.8}]]
+        if {[llength $order] == 1 && $x < 0} {
+            set offsets [lrange $offsets 1 1]
+        }
+        foreach net $order offset $offsets {
+            dict set track_x $net [expr {$x + $plate / 2.0 + $offset}]
+        }
+
+        set north [dict create]
+        set top_row 0
+        set row 0
+        foreach kind $pattern {
+            incr row
+            set y [expr {($row - 3.5) * $pitch_y}]
+            set net [dict get $nets $kind]
+            set name [dict get $names $kind]
+            dict incr counts $name
+            arrays::unit ${name}_[dict get $counts $name] $side $x $y
+            if {$kind ne "D"} {
+                dict lappend places $kind $x $y
+                arrays::patch via6 $x $y 1.9 1.9
+                set top_row $row
+            }
+            if {$net eq "VSS"} {
+                # strap to the ring dummy beside it
+                if {$row == 1 || $row == 6} {
+                    set reach_x $x
+                    set reach_y [expr {$y + ($row == 1 ? -1 : 1) * $pitch_y}]
+                } else {
+                    set reach_x [expr {$x + ($column == 1 ? -1 : 1) * $pitch_x}]
+                    set reach_y $y
+                }
+                set layers [expr {$kind eq "D" ? {metal5 metal6} : {metal5}}]
+                foreach layer $layers {
+                    arrays::rect $layer [expr {min($x, $reach_x) - 1.0}] [expr {min($y, $reach_y) - 1.0}] \
+                        [expr {max($x, $reach_x) + 1.0}] [expr {max($y, $reach_y) + 1.0}]
+                }
+                continue
+            }
+            if {$net eq "OUT2" && $row == 1} {
+                # west, then down the west channel beside the ring dummies
+                set reach [expr {$x - $plate / 2.0 - $gap + 0.8}]
+                arrays::rect metal5 [expr {$reach - 0.2}] [expr {$y - 0.2}] $x [expr {$y + 0.2}]
+                lappend tracks OUT2 $reach [expr {$y + 0.2}]
+                continue
+            }
+            if {$net eq "OUT2"} {
+                # north, east along the top row and down outside the ring
+                set level [expr {$y + $plate / 2.0 + 0.6}]
+                arrays::rect metal5 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$level + 0.2}]
+                arrays::rect metal5 [expr {$x - 0.2}] [expr {$level - 0.2}] [expr {$outside_x + 0.2}] [expr {$level + 0.2}]
+                lappend tracks OUT2 $outside_x [expr {$level + 0.2}]
+                continue
+            }
+            set reach [dict get $track_x $net]
+            arrays::rect metal5 $x [expr {$y - 0.2}] [expr {$reach + 0.2}] [expr {$y + 0.2}]
+            dict set north $net [expr {$y + 0.2}]
+        }
+        dict for {net top} $north {
+            lappend tracks $net [dict get $track_x $net] $top
+        }
+
+        # top plates: a TopMetal2 column over the units
+        arrays::rect metal7 [expr {$x - 1.0}] [expr {$spine_y - 1.0}] [expr {$x + 1.0}] \
+            [expr {($top_row - 3.5) * $pitch_y + 1.0}]
+    }
+    arrays::check_centroids alpha_array $places 0.0 0.0
+
+    # spine along row 1
+    set drop_x [expr {-3.0 * $pitch_x + 1.0}]
+    arrays::rect metal7 [expr {$drop_x - 1.0}] [expr {$spine_y - 1.0}] [expr {2.5 * $pitch_x + 1.0}] [expr {$spine_y + 1.0}]
+
+    # dummy ring
+    for {set row 0} {$row < 8} {incr row} {
+        for {set column 0} {$column < 8} {incr column} {
+            if {$row > 0 && $row < 7 && $column > 0 && $column < 7} continue
+            set x [expr {($column - 3.5) * $pitch_x}]
+            set y [expr {($row - 3.5) * $pitch_y}]
+            dict incr counts CDUMMY
+            arrays::unit CDUMMY_[dict get $counts CDUMMY] $side $x $y
+            if {$row == 0} {
+                set far_x $x
+                set far_y [expr {-$ring_y}]
+            } elseif {$row == 7} {
+                set far_x $x
+                set far_y $ring_y
+            } else {
+                set far_x [expr {$column == 0 ? -$ring_x : $ring_x}]
+                set far_y $y
+            }
+            set tab_x [expr {$far_x == $x ? 1.0 : 0.0}]
+            set tab_y [expr {$far_y == $y ? 1.0 : 0.0}]
+            foreach layer {metal6 metal5} {
+                arrays::rect $layer [expr {min($x, $far_x) - $tab_x}] [expr {min($y, $far_y) - $tab_y}] \
+                    [expr {max($x, $far_x) + $tab_x}] [expr {max($y, $far_y) + $tab_y}]
+            }
+            arrays::patch via5 $far_x $far_y 1.0 1.0
+        }
+    }
+    arrays::vss_ring -$ring_x -$ring_y $ring_x $ring_y $ring
+
+    # channel buses under the ring, OUT2 first and clear of the others,
+    # which cross it only at right angles
+    set channel_top [expr {-$ring_y - $ring / 2.0 - 1.2}]
+    set bus_y [dict create]
+    set y $channel_top
+    foreach net $channel_order {
+        dict set bus_y $net $y
+        set y [expr {$y - ($net eq "OUT2" ? 3.0 : 1.5)}]
+    }
+
+    # switches: Metal3 buses over a row of NMOS, the VSS rail, then the PMOS
+    # row on its VDD rail. X runs alone above the switches and the bottom
+    # plates and OUT2 under them, because whatever couples to X adds to a
+    # group or to alpha1
+    set x_lane [expr {$y - 0.5}]
+    set gate_lane [expr {$x_lane - 2.0}]
+    set code_lane [expr {$gate_lane - 0.8}]
+    set nmos_y [expr {$code_lane - 1.0 - 2.55}]
+    set under_y [expr {$nmos_y - 0.6}]
+    set rail_y [expr {$nmos_y - 1.5}]
+    set well_top [expr {$rail_y - 2.5}]
+    set pmos_y [expr {$well_top - ($inverter_pw + 1.24)}]
+    set vdd_y [expr {$pmos_y - 0.8}]
+    set south [expr {$vdd_y - 1.0}]
+    set west [expr {-$ring_x - $ring / 2.0}]
+
+    set risers [dict create]
+    set x [expr {$drop_x + 2.5}]
+    set reset [arrays::mos MRESET sg13_hv_nmos $reset_w $reset_nf $nlength $x $nmos_y]
+    for {set k 0} {$k <= $reset_nf} {incr k 2} {
+        arrays::strip_riser $reset $k $x_lane
+    }
+    for {set k 1} {$k <= $reset_nf} {incr k 2} {
+        arrays::strip_under $reset $k $under_y
+    }
+    dict set risers OUT2 [expr {$x - 0.6}]
+    arrays::riser [dict get $reset gate_x] [dict get $reset gate_y] $gate_lane
+    set p1e_x [dict get $reset gate_x]
+    set out2_east [lindex [dict get $reset strips] [expr {$reset_nf - 1 + $reset_nf % 2}]]
+
+    set x [expr {[dict get $reset gate_x] + 1.2}]
+    set dummy [arrays::mos MDUMMY sg13_hv_nmos $dummy_w $dummy_nf $nlength $x $nmos_y]
+    for {set k 0} {$k <= $dummy_nf} {incr k} {
+        arrays::strip_riser $dummy $k $x_lane
+    }
+    arrays::riser [dict get $dummy gate_x] [dict get $dummy gate_y] $code_lane
+    set p1eb_x [dict get $dummy gate_x]
+    arrays::rect metal3 $west [expr {$under_y - 0.2}] [expr {$out2_east + 0.2}] [expr {$under_y + 0.2}]
+    set drops [list P1E $p1e_x $gate_lane P1EB $p1eb_x $code_lane]
+
+    # one slice a group: short, ground, inverter
+    set x [expr {$p1eb_x + 1.5}]
+    set bit 0
+    foreach {group size} $ground {
+        set code A$bit
+        set net BOTTOM$group
+        lassign $size ground_w ground_nf
+        set short [arrays::mos MSHORT$group sg13_hv_nmos $short_w 1 $nlength $x $nmos_y]
+        arrays::strip_riser $short 0 $x_lane
+        arrays::strip_under $short 1 $under_y
+        dict set risers $net [expr {[dict get $short gate_x] + 0.6}]
+        arrays::riser [dict get $short gate_x] [dict get $short gate_y] $gate_lane
+
+        set x [expr {[dict get $short gate_x] + 1.2}]
+        set grounding [arrays::mos MGROUND$group sg13_hv_nmos $ground_w $ground_nf $nlength $x $nmos_y]
+        for {set k 0} {$k <= $ground_nf} {incr k} {
+            if {$k % 2 == 0} {
+                arrays::strip_under $grounding $k $under_y
+            } else {
+                arrays::strip_down $grounding $k $rail_y
+            }
+        }
+        arrays::riser [dict get $grounding gate_x] [dict get $grounding gate_y] $code_lane
+
+        set x [expr {[dict get $grounding gate_x] + 1.0}]
+        set inverter [arrays::mos MINVERT${bit}_N sg13_hv_nmos $inverter_nw 1 $nlength $x $nmos_y]
+        arrays::strip_riser $inverter 0 $gate_lane
+        arrays::strip_down $inverter 1 $rail_y
+        arrays::riser [dict get $inverter gate_x] [dict get $inverter gate_y] $code_lane
+
+        set x [expr {[dict get $inverter gate_x] + 0.6}]
+        set pull_up [arrays::mos MINVERT${bit}_P sg13_hv_pmos $inverter_pw 1 $plength $x $pmos_y]
+        set drain [lindex [dict get $pull_up strips] 0]
+        arrays::contact 1 2 $drain [expr {[dict get $pull_up top] - 0.2}]
+        arrays::riser $drain [expr {[dict get $pull_up top] - 0.2}] $gate_lane
+        arrays::riser [dict get $pull_up gate_x] [dict get $pull_up gate_y] $code_lane
+        arrays::strip_down $pull_up 1 [expr {$vdd_y + 0.4}]
+
+        set code_x [expr {[dict get $pull_up gate_x] + 0.8}]
+        set short_x [lindex [dict get $short strips] 1]
+        set ground_east [lindex [dict get $grounding strips] [expr {$ground_nf - $ground_nf % 2}]]
+        arrays::rect metal3 [expr {$short_x - 0.2}] [expr {$under_y - 0.2}] [expr {$ground_east + 0.2}] [expr {$under_y + 0.2}]
+        arrays::rect metal3 [expr {[dict get $short gate_x] - 0.2}] [expr {$gate_lane - 0.2}] [expr {$drain + 0.2}] [expr {$gate_lane + 0.2}]
+        arrays::rect metal3 [expr {[dict get $grounding gate_x] - 0.2}] [expr {$code_lane - 0.2}] [expr {$code_x + 0.2}] [expr {$code_lane + 0.2}]
+        lappend drops $code $code_x $code_lane
+        set x_last [lindex [dict get $short strips] 0]
+        set x [expr {$code_x + 1.5}]
+        incr bit
+    }
+    set block_east $x
+    arrays::rect metal3 [expr {$drop_x - 0.2}] [expr {$x_lane - 0.2}] [expr {$x_last + 0.2}] [expr {$x_lane + 0.2}]
+
+    # rails: VSS ties under the NMOS, VDD tap in one well under the PMOS
+    arrays::rect metal1 $west [expr {$rail_y - 1.0}] $block_east $rail_y
+    arrays::rect psd $west [expr {$rail_y - 1.0}] $block_east $rail_y
+    arrays::rect psc [expr {$west + 0.3}] [expr {$rail_y - 0.7}] [expr {$block_east - 0.3}] [expr {$rail_y - 0.3}]
+    arrays::rect nwell $west [expr {$vdd_y - 0.8}] $block_east $well_top
+    arrays::rect nsd [expr {$west + 0.4}] [expr {$vdd_y - 0.4}] [expr {$block_east - 0.4}] [expr {$vdd_y + 0.4}]
+    arrays::rect nsc [expr {$west + 0.7}] [expr {$vdd_y - 0.2}] [expr {$block_east - 0.7}] [expr {$vdd_y + 0.2}]
+    arrays::rect metal1 [expr {$west + 0.4}] [expr {$vdd_y - 0.4}] [expr {$block_east - 0.4}] [expr {$vdd_y + 0.4}]
+
+    # channel: bottom plate tracks come down on Metal5 to Metal4 buses, and
+    # Metal2 risers take each bus to its switch
+    set spans [dict create]
+    foreach {net x top} $tracks {
+        set y [dict get $bus_y $net]
+        arrays::rect metal5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $top
+        arrays::patch via4 $x $y 0.26 0.26
+        dict lappend spans $net $x
+    }
+    dict for {net x} $risers {
+        set y [dict get $bus_y $net]
+        arrays::contact 2 4 $x $y
+        arrays::contact 2 3 $x $under_y
+        arrays::rect metal2 [expr {$x - 0.15}] $under_y [expr {$x + 0.15}] $y
+        dict lappend spans $net $x
+    }
+    dict for {net xs} $spans {
+        set y [dict get $bus_y $net]
+        arrays::rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.25}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.25}]
+    }
+
+    # grounded shield between OUT2 and the bottom plate buses, tied to the
+    # VSS strap at its east end
+    set shield_y [expr {[dict get $bus_y OUT2] - 1.5}]
+    set tie_x [expr {$ring_x - 3.0}]
+    arrays::rect metal4 [expr {[tcl::mathfunc::min {*}[dict get $spans OUT2]] + 1.0}] [expr {$shield_y - 0.25}] \
+        [expr {$tie_x + 0.5}] [expr {$shield_y + 0.25}]
+    arrays::patch via4 $tie_x $shield_y 0.26 0.26
+    arrays::patch via5 $tie_x $shield_y 0.62 0.62
+    arrays::patch metal5 $tie_x $shield_y 0.8 0.8
+
+    # X down from the spine to its bus
+    arrays::rect metal7 [expr {$drop_x - 1.0}] [expr {$x_lane - 1.0}] [expr {$drop_x + 1.0}] $spine_y
+    arrays::rect metal7 $west [expr {$x_lane - 1.0}] $drop_x [expr {$x_lane + 1.0}]
+    arrays::patch via6 $drop_x $x_lane 1.9 1.9
+    arrays::patch via5 $drop_x $x_lane 0.62 0.62
+    arrays::patch metal5 $drop_x $x_lane 0.8 0.8
+    arrays::contact 3 5 $drop_x $x_lane
+
+    # VSS: ring to the rail at the east end, and a drop to the south edge
+    arrays::rect metal1 $block_east [expr {$rail_y - 1.0}] [expr {$tie_x + 1.0}] $rail_y
+    arrays::via_stack metal6 $tie_x [expr {$rail_y - 0.5}] 1.0
+    arrays::rect metal6 [expr {$tie_x - 1.0}] [expr {$rail_y - 1.5}] [expr {$tie_x + 1.0}] [expr {-$ring_y}]
+    set vss_x [expr {$drop_x + 1.5}]
+    arrays::contact 1 4 $vss_x [expr {$rail_y - 0.5}]
+    lappend drops VSS $vss_x [expr {$rail_y - 0.5}]
+
+    # ports
+    foreach {name x y} $drops {
+        arrays::contact 3 4 $x $y
+        arrays::pin $name metal4 [expr {$x - 0.2}] $south [expr {$x + 0.2}] $y
+    }
+    arrays::rect metal1 $west [expr {$vdd_y - 0.4}] $block_east [expr {$vdd_y + 0.4}]
+    arrays::pin VDD metal1 $west [expr {$vdd_y - 0.4}] [expr {$west + 1.0}] [expr {$vdd_y + 0.4}]
+    arrays::pin X metal7 $west [expr {$x_lane - 1.0}] [expr {$west + 2.0}] [expr {$x_lane + 1.0}]
+    arrays::pin OUT2 metal3 $west [expr {$under_y - 0.2}] [expr {$west + 1.0}] [expr {$under_y + 0.2}]
+}
