@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 RUN := build/signoff/hazel_column/spec
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
-.PHONY: all netlist lvs-netlist test unit demo signoff headroom sweep plots results clean
+.PHONY: all netlist lvs-netlist injection-levels test unit demo signoff headroom sweep plots results rules arrays clean
 
 all: netlist
 
@@ -39,10 +39,15 @@ build/lvs/core.spice: $(addprefix build/lvs/,$(addsuffix .spice,$(CORE_LEAVES)))
 
 lvs-netlist: build/lvs/core.spice
 
+# the two capacitor arrays alone, as build/gds/gain_array.gds and alpha_array.gds
+arrays:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/arrays_only.tcl < /dev/null
+
 # measurement code
 unit:
 	tclsh tests/measure.test
 	tclsh tests/figures.test
+	tclsh tests/kit_rules.test
 
 test: unit netlist
 
@@ -55,6 +60,11 @@ signoff: netlist
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# LU.b and wide-line spacing on the drawn core, by the project's own script
+# (fails while the core's GDS is missing)
+rules:
+	tclsh layout/kit_rules.tcl build/gds/core.gds core
 
 # pixel and column load over the gain-2 full scale at ss_cold, where the sink
 # has the least room (the row pixel_sink_margin holds it at every corner)
@@ -69,6 +79,14 @@ sweep: netlist
 	-signoff sim signoff/hazel_column.toml stab --corner tt --at code8=$(CODES) --out build/sweep/gain8
 	-signoff sim signoff/hazel_column.toml stab --corner tt --at code2=$(CODES) --out build/sweep/gain2
 	tclsh doc/sweep.tcl build/sweep > doc/stability_sweep.rst
+
+# ADC gate hold step at 17 output levels at tt and both process ends, hot
+# and cold; the result is recorded in doc/adc_injection_levels.rst
+injection-levels: netlist
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/hazel_column.toml adc_injection_levels --corner $$corner --out build/injection/$$corner || exit 1; \
+	done
+	tclsh doc/injection_levels.tcl build/injection > doc/adc_injection_levels.rst
 
 # datasheet plots and the results table, from the last whole sign-off run
 plots:

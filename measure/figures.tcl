@@ -122,37 +122,17 @@ proc figures::supply {raw low high vlow vhigh gain} {
 }
 
 # settle: each step's final value is the end of the long amplify phase of a
-# run with exactly its history. A step that ends
-# its amplify phase outside the band has no settling time; the phase's length
-# stands for it as a lower bound, and the residue says by how much it missed.
+# run with exactly its history. A step that ends its amplify phase outside
+# the band has no settling time; the phase's length stands for it as a lower
+# bound, and the residue says by how much it missed.
 proc figures::settle {raw table steps band} {
-    set times [measure::column $table 0]
-    set values [measure::column $table 1]
     set result [dict create]
     set worst {}
     set lowest {}
     set residues {}
     foreach step $steps {
-        set final [dict get $raw final_$step]
-        set start [dict get $raw p2_rise_$step]
-        set stop [dict get $raw p2_fall_$step]
-        set window_times {}
-        set window_values {}
-        foreach t $times v $values {
-            # the sample just before the edge starts the record, and it ends
-            # 5 ns ahead of P2's falling edge, whose feedthrough begins
-            # before the edge's midpoint
-            if {$t > $start - 1.5e-9 && $t <= $stop - 5e-9} {
-                lappend window_times $t
-                lappend window_values $v
-            }
-        }
-        set residue [expr {[lindex $window_values end] - $final}]
-        if {abs($residue) > $band} {
-            set time [expr {1e6 * ([lindex $window_times end] - $start)}]
-        } else {
-            set time [expr {1e6 * [measure::settle_time $window_times $window_values $start $final $band]}]
-        }
+        lassign [window_settle $table [dict get $raw p2_rise_$step] [dict get $raw p2_fall_$step] \
+                     [dict get $raw final_$step] $band] time residue
         dict set result settle${step}_us $time
         lappend worst $time
         lappend residues [expr {1e3 * $residue}]
@@ -162,6 +142,50 @@ proc figures::settle {raw table steps band} {
     dict set result settle_residue_mv [measure::worst $residues magnitude]
     dict set result out_tx_min_v [expr {-[measure::worst [lmap v $lowest {expr {-$v}}]]}]
     return $result
+}
+
+# the column's own settling in the same window, against its final value from
+# the same long amplify phase; band is the output's band over the gain
+proc figures::column_settle {raw table steps band} {
+    set result [dict create]
+    set worst {}
+    set residues {}
+    foreach step $steps {
+        lassign [window_settle $table [dict get $raw p2_rise_$step] [dict get $raw p2_fall_$step] \
+                     [dict get $raw col_final_$step] $band] time residue
+        dict set result col_settle${step}_us $time
+        lappend worst $time
+        lappend residues [expr {1e3 * $residue}]
+    }
+    dict set result col_settle_us [measure::worst $worst]
+    dict set result col_residue_mv [measure::worst $residues magnitude]
+    return $result
+}
+
+# settling time in us from the P2 edge, and the residue at the window's end
+proc figures::window_settle {table start stop final band} {
+    set times {}
+    set values {}
+    foreach row $table {
+        lassign $row t v
+        # the sample just before the edge starts the record, and it ends
+        # 5 ns ahead of P2's falling edge, whose feedthrough begins
+        # before the edge's midpoint
+        if {$t > $start - 1.5e-9 && $t <= $stop - 5e-9} {
+            lappend times $t
+            lappend values $v
+        }
+    }
+    if {[llength $times] < 2} {
+        error "the record holds no amplify phase from $start to $stop"
+    }
+    set residue [expr {[lindex $values end] - $final}]
+    if {abs($residue) > $band} {
+        set time [expr {1e6 * ([lindex $times end] - $start)}]
+    } else {
+        set time [expr {1e6 * [measure::settle_time $times $values $start $final $band]}]
+    }
+    list $time $residue
 }
 
 # stab: loop gains (dB, degrees) and closed-loop responses from wrdata tables
@@ -232,4 +256,23 @@ proc figures::composite_q {alpha w1 w2 noise_gain} {
 proc figures::alpha_code {alpha} {
     set code [expr {int(round($alpha)) - 1}]
     expr {min(15, max(0, $code))}
+}
+
+# hold step of the ADC gate at each output level: best-fit slope as a
+# magnitude, the worst step and the worst departure from the line
+proc figures::injection_levels {raw count} {
+    set levels {}
+    set steps {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend levels [dict get $raw level_$k]
+        lappend steps [dict get $raw step_mv_$k]
+    }
+    lassign [measure::fit_line $levels $steps] slope intercept
+    set bows {}
+    foreach level $levels step $steps {
+        lappend bows [expr {$step - ($slope * $level + $intercept)}]
+    }
+    dict create inj17_slope_mv_per_v [expr {abs($slope)}] \
+        inj17_step_worst_mv [measure::worst $steps magnitude] \
+        inj17_bow_mv [measure::worst $bows magnitude]
 }

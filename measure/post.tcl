@@ -36,6 +36,13 @@ switch -- $bench {
         # range, nominal gain, noise gain of the plan (SUM parasitic included), low and high cycle
         emit [figures::gain [measure::read_log $log $names] {g8 8 9.2 1 2 g2 2 3.07 3 4}]
     }
+    adc_injection_levels {
+        set names {}
+        for {set k 0} {$k < 17} {incr k} {
+            lappend names level_$k step_mv_$k
+        }
+        emit [figures::injection_levels [measure::read_log $log $names] 17]
+    }
     inl {
         set cycles {}
         for {set cycle 1} {$cycle <= 17} {incr cycle} {
@@ -51,10 +58,12 @@ switch -- $bench {
     settle {
         set names {}
         foreach step {2 4} {
-            lappend names final_$step p2_rise_$step p2_fall_$step out_tx_min_$step
+            lappend names final_$step col_final_$step p2_rise_$step p2_fall_$step out_tx_min_$step
         }
         set raw [measure::read_log $log $names]
         emit [figures::settle $raw [measure::read_table [run_file settle_out.txt] 2] {2 4} 1e-3]
+        # the column's band is the output's 1 mV over the gain of 8
+        emit [figures::column_settle $raw [measure::read_table [run_file settle_col.txt] 2] {2 4} [expr {1e-3 / 8}]]
     }
     stab {
         set names {sum_tran vob_tran out1_tran x_tran out_tran}
@@ -69,8 +78,8 @@ switch -- $bench {
         foreach {figure file} {a1_pm_deg loop_a1 a2_pm_deg loop_a2 g8_pm_deg loop_g8 g2_pm_deg loop_g2} {
             dict set result $figure [figures::margin [measure::read_table [run_file $file.txt] 4]]
         }
-        # peaking from 100 kHz, above the bench DC paths' corners (1 GOhm with
-        # C_F lies near 640 Hz) and far below the closed-loop bandwidth
+        # peaking from 100 kHz, above the bench DC paths' corners (100 MOhm with
+        # C_F lies near 6.4 kHz) and far below the closed-loop bandwidth
         foreach {figure file} {g8_peak_db closed_g8 g2_peak_db closed_g2} {
             set table [measure::read_table [run_file $file.txt] 4]
             dict set result $figure [measure::peaking_db [measure::column $table 0] [measure::column $table 1] 1e5]

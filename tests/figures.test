@@ -185,6 +185,76 @@ test settle-residue-settled {a settled step leaves a residue inside the band} -b
     expr {abs([dict get [figures::settle $raw $table {2 4} 1e-3] settle_residue_mv]) < 1e-3}
 } -result 1
 
+# the column: reset at 1.2 V, falling 125 mV with tau from 100 ns after P2 rises
+proc column_case {tau2 tau4} {
+    set table {}
+    foreach {start tau} [list 1e-6 $tau2 5e-6 $tau4] {
+        for {set n -200} {$n <= 1500} {incr n} {
+            set t [expr {$start + $n * 1e-9}]
+            set v [expr {$n < 100 ? 1.2 : 1.075 + 0.125 * exp(-($n - 100) * 1e-9 / $tau)}]
+            lappend table [list $t $v]
+        }
+    }
+    set raw [dict create col_final_2 1.075 col_final_4 1.075]
+    foreach step {2 4} start {1e-6 5e-6} {
+        dict set raw p2_rise_$step $start
+        dict set raw p2_fall_$step [expr {$start + 1.5e-6}]
+    }
+    list $raw $table
+}
+
+test column-settle-known {125 mV with tau 50 ns, 100 ns after P2, to 0.125 mV} -body {
+    lassign [column_case 50e-9 50e-9] raw table
+    set result [figures::column_settle $raw $table {2 4} 0.125e-3]
+    near [dict get $result col_settle_us] [expr {0.1 + log(1000) * 0.05}] 2e-3
+} -result 1
+
+test column-settle-factor-two {a tau twice as long} -body {
+    lassign [column_case 100e-9 100e-9] raw table
+    set result [figures::column_settle $raw $table {2 4} 0.125e-3]
+    near [dict get $result col_settle_us] [expr {0.1 + log(1000) * 0.1}] 2e-3
+} -result 1
+
+test column-settle-worst-both-orders {the slower step sets the figure, first or second} -body {
+    lassign [column_case 80e-9 50e-9] raw table
+    set a [dict get [figures::column_settle $raw $table {2 4} 0.125e-3] col_settle_us]
+    lassign [column_case 50e-9 80e-9] raw table
+    set b [dict get [figures::column_settle $raw $table {2 4} 0.125e-3] col_settle_us]
+    list [near $a [expr {0.1 + log(1000) * 0.08}] 2e-3] [near $b [expr {0.1 + log(1000) * 0.08}] 2e-3]
+} -result {1 1}
+
+test column-settle-edge {the time runs from P2's rising edge} -body {
+    lassign [column_case 50e-9 50e-9] raw table
+    dict set raw p2_rise_2 0.9e-6
+    dict set raw p2_rise_4 4.9e-6
+    set result [figures::column_settle $raw $table {2 4} 0.125e-3]
+    near [dict get $result col_settle_us] [expr {0.2 + log(1000) * 0.05}] 2e-3
+} -result 1
+
+test column-settle-swapped-edges {P2's edges swapped leave no amplify phase} -body {
+    lassign [column_case 50e-9 50e-9] raw table
+    dict set raw p2_rise_2 2.5e-6
+    dict set raw p2_fall_2 1e-6
+    figures::column_settle $raw $table {2 4} 0.125e-3
+} -returnCodes error -match glob -result {*no amplify phase*}
+
+test column-settle-drift {a final value 1 mV off gives the phase length and the residue} -body {
+    lassign [column_case 50e-9 50e-9] raw table
+    dict set raw col_final_4 1.076
+    set result [figures::column_settle $raw $table {2 4} 0.125e-3]
+    list [near [dict get $result col_settle_us] 1.495 2e-3] [near [dict get $result col_residue_mv] -1.0 1e-6]
+} -result {1 1}
+
+test column-settle-missing {a step without its column final value fails} -body {
+    lassign [column_case 50e-9 50e-9] raw table
+    dict unset raw col_final_4
+    figures::column_settle $raw $table {2 4} 0.125e-3
+} -returnCodes error -match glob -result {*col_final_4*}
+
+test column-settle-garbled {a column record with a word that is no number fails} -body {
+    measure::read_table [file join [file dirname [file normalize [info script]]] cases settle_col_garbled.txt] 2
+} -returnCodes error -match glob -result {*not a number*}
+
 test overshoot-known {a peak 4.3 mV over a 100 mV step} -body {
     near [figures::overshoot_pct 0.5 0.6 0.6043] 4.3 1e-9
 } -result 1
@@ -247,6 +317,41 @@ test alpha-code-limits {codes stay within 0 and 15} -body {
 test alpha-bad {a zero unity-gain frequency fails} -body {
     figures::flat_alpha 0 1.0 9.2
 } -returnCodes error -match glob -result {alpha needs*}
+
+# 17 hold steps that grow by slope mV per volt from 0.5 V, one of them bent
+proc injection_raw {slope {bent -1} {bend 0.0}} {
+    set raw [dict create]
+    for {set k 0} {$k < 17} {incr k} {
+        set level [expr {0.5 + 0.125 * $k}]
+        set step [expr {-1.0 + $slope * $level + ($k == $bent ? $bend : 0.0)}]
+        dict set raw level_$k $level
+        dict set raw step_mv_$k $step
+    }
+    return $raw
+}
+
+test injection-known-slope {a step growing 0.3 mV/V gives a slope of 0.3} -body {
+    set result [figures::injection_levels [injection_raw 0.3] 17]
+    list [near [dict get $result inj17_slope_mv_per_v] 0.3 1e-9] \
+        [near [dict get $result inj17_bow_mv] 0.0 1e-9] \
+        [near [dict get $result inj17_step_worst_mv] -0.85 1e-9]
+} -result {1 1 1}
+
+test injection-negative-slope {a falling step is judged by its magnitude} -body {
+    near [dict get [figures::injection_levels [injection_raw -0.5] 17] inj17_slope_mv_per_v] 0.5 1e-9
+} -result 1
+
+test injection-bow-both-ends {a bent step is found first or last} -body {
+    set first [figures::injection_levels [injection_raw 0.0 0 0.2] 17]
+    set last [figures::injection_levels [injection_raw 0.0 16 0.2] 17]
+    list [expr {[dict get $first inj17_bow_mv] > 0.15}] [expr {[dict get $last inj17_bow_mv] > 0.15}]
+} -result {1 1}
+
+test injection-missing {a level missing from the run fails} -body {
+    set raw [injection_raw 0.3]
+    dict unset raw step_mv_16
+    figures::injection_levels $raw 17
+} -returnCodes error -match glob -result {*step_mv_16*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
