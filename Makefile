@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 RUN := build/signoff/hazel_column/spec
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
-.PHONY: all netlist lvs-netlist injection-levels test unit demo signoff headroom sweep plots results rules arrays clean
+.PHONY: all netlist lvs-netlist injection-levels test unit demo signoff headroom sweep plots results rules arrays opamps clean
 
 all: netlist
 
@@ -42,6 +42,10 @@ lvs-netlist: build/lvs/core.spice
 # the two capacitor arrays alone, as build/gds/gain_array.gds and alpha_array.gds
 arrays:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/arrays_only.tcl < /dev/null
+
+# op-amps A1 and A2 and the SUM reset cell, as build/gds/ota_a1.gds, ota_a2.gds and sum_reset.gds
+opamps:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/opamps_only.tcl < /dev/null
 
 # measurement code
 unit:

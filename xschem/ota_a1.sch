@@ -61,10 +61,20 @@ C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RZERO w=0.5e-6 l=10.5e-6 model=rppd bo
 C {lab_pin.sym} 400 -230 0 0 {name=l33 lab=first}
 C {lab_pin.sym} 400 -170 0 0 {name=l34 lab=zero}
 T {5.5 kOhm, zero just into the left half plane} 440 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -50 0 0 {name=CMILLER model=cap_cmim w=38.8e-6 l=38.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -50 0 0 {name=CMILLER_1 model=cap_cmim w=19.37e-6 l=19.37e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -80 0 0 {name=l35 lab=zero}
 C {lab_pin.sym} 400 -20 0 0 {name=l36 lab=OUT}
-T {2.26 pF sets w1 and keeps the noise bandwidth low} 440 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 460 -50 0 0 {name=CMILLER_2 model=cap_cmim w=19.37e-6 l=19.37e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 460 -80 0 0 {name=l43 lab=zero}
+C {lab_pin.sym} 460 -20 0 0 {name=l44 lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 520 -50 0 0 {name=CMILLER_3 model=cap_cmim w=19.37e-6 l=19.37e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 -80 0 0 {name=l45 lab=zero}
+C {lab_pin.sym} 520 -20 0 0 {name=l46 lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 580 -50 0 0 {name=CMILLER_4 model=cap_cmim w=19.37e-6 l=19.37e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 580 -80 0 0 {name=l47 lab=zero}
+C {lab_pin.sym} 580 -20 0 0 {name=l48 lab=OUT}
+T {2.26 pF sets w1 and keeps the noise bandwidth low} 380 0 0 0 0.2 0.2 {}
+T {four 19.37 um units, as the layout generator draws at most 30 um a side} 380 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 -250 0 0 {name=CTAIL model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 900 -280 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 900 -220 0 0 {name=l38 lab=VSS}

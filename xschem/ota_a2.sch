@@ -65,10 +65,17 @@ C {sg13g2_pr/cap_cmim.sym} 400 -50 0 0 {name=CMILLER model=cap_cmim w=19.5e-6 l=
 C {lab_pin.sym} 400 -80 0 0 {name=l35 lab=zero}
 C {lab_pin.sym} 400 -20 0 0 {name=l36 lab=OUT}
 T {0.57 pF sets w2, and the 10 uA tail slews it at 17 V/us} 440 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -250 0 0 {name=CBIAS model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -250 0 0 {name=CBIAS_1 model=cap_cmim w=21.05e-6 l=21.05e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -280 0 0 {name=l43 lab=VBP}
 C {lab_pin.sym} 1300 -220 0 0 {name=l44 lab=VDD}
-T {2 pF holds VBP against the MLOAD gate-drain kick when OUT slews} 1340 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 -250 0 0 {name=CBIAS_2 model=cap_cmim w=21.05e-6 l=21.05e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 -280 0 0 {name=l45 lab=VBP}
+C {lab_pin.sym} 1360 -220 0 0 {name=l46 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1420 -250 0 0 {name=CBIAS_3 model=cap_cmim w=21.05e-6 l=21.05e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1420 -280 0 0 {name=l47 lab=VBP}
+C {lab_pin.sym} 1420 -220 0 0 {name=l48 lab=VDD}
+T {2 pF holds VBP against the MLOAD gate-drain kick when OUT slews} 1280 -200 0 0 0.2 0.2 {}
+T {three 21.05 um units, as the layout generator draws at most 30 um a side} 1280 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 -250 0 0 {name=CTAIL model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 900 -280 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 900 -220 0 0 {name=l38 lab=VSS}
