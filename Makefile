@@ -11,9 +11,9 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 RUN := build/signoff/hazel_column/spec
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
-.PHONY: all netlist lvs-netlist injection-levels test unit demo signoff headroom sweep plots results rules arrays opamps clean
+.PHONY: all netlist lvs-netlist core injection-levels test unit demo signoff headroom sweep plots results rules arrays opamps clean
 
-all: netlist
+all: netlist lvs-netlist core
 
 netlist: $(NETLISTS)
 
@@ -47,13 +47,28 @@ arrays:
 opamps:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/opamps_only.tcl < /dev/null
 
+# the drawn core, build/gds/core.gds, from the kit's device generators
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+build/gds/core.gds: $(LAYOUT_SCRIPTS)
+	@mkdir -p $(@D)
+	$(MAGIC) layout/core_only.tcl < /dev/null > build/gds/core.log 2>&1 || { tail -20 build/gds/core.log; exit 1; }
+	@test -s $@ || { echo "no $@ written"; exit 1; }
+
+core: build/gds/core.gds
+
+# the core's layout plot for the datasheet
+doc/core_layout.png: build/gds/core.gds doc/layout_png.py
+	$(PYTHON_EXE) doc/layout_png.py $< core $@
+
 # measurement code
 unit:
 	tclsh tests/measure.test
 	tclsh tests/figures.test
 	tclsh tests/kit_rules.test
 
-test: unit netlist
+test: unit netlist lvs-netlist rules
 
 # the channel at typical: held outputs of both ranges
 demo: netlist
@@ -67,7 +82,7 @@ signoff: netlist
 
 # LU.b and wide-line spacing on the drawn core, by the project's own script
 # (fails while the core's GDS is missing)
-rules:
+rules: build/gds/core.gds
 	tclsh layout/kit_rules.tcl build/gds/core.gds core
 
 # pixel and column load over the gain-2 full scale at ss_cold, where the sink
