@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 RUN := build/signoff/hazel_column/spec
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
-.PHONY: all netlist lvs-netlist core injection-levels test unit demo signoff headroom sweep plots results rules arrays opamps clean
+.PHONY: all netlist lvs-netlist core probed-loads injection-levels test unit demo signoff headroom sweep plots results rules arrays opamps clean
 
 all: netlist lvs-netlist core
 
@@ -58,6 +58,16 @@ build/gds/core.gds: $(LAYOUT_SCRIPTS)
 
 core: build/gds/core.gds
 
+# loads of the probed copy that stab and noise use, from the extracted core;
+# signoff's rebuilt check holds the committed copy equal to this one, and
+# `make probed-loads` renews it
+build/probed_loads.inc: build/gds/core.gds build/lvs/core.spice layout/probed_loads.tcl
+	signoff extract signoff/hazel_core.toml core
+	tclsh layout/probed_loads.tcl build/extracted/core.spice > $@
+
+probed-loads: build/probed_loads.inc
+	cp $< benches/probed_loads.inc
+
 # the core's layout plot for the datasheet
 doc/core_layout.png: build/gds/core.gds doc/layout_png.py
 	$(PYTHON_EXE) doc/layout_png.py $< core $@
@@ -68,7 +78,7 @@ unit:
 	tclsh tests/figures.test
 	tclsh tests/kit_rules.test
 
-test: unit netlist lvs-netlist rules
+test: unit netlist lvs-netlist rules build/probed_loads.inc
 
 # the channel at typical: held outputs of both ranges
 demo: netlist

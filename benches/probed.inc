@@ -17,8 +17,8 @@ vprobe2 OUT OUTA dc 0 ac 0
 iprobe2 0 OUT dc 0 ac 0
 xreset SUM OUT1 P1EB VBP VDD VSS sum_reset
 xalpha OUT X A0 A1 A2 A3 P1E P1EB VDD VSS alpha_array
-xwout1 OUT1 VSS cparasitic C=8f
-xwout OUT VSS cparasitic C=25f
+* the extracted core's loads on SUM, OUT1, X and OUT
+.include probed_loads.inc
 rdcsum OUT1 SUM 100meg noisy=0
 rdcx OUT X 30meg noisy=0
 .ends composite_probed

@@ -2,9 +2,12 @@
 # core: tclsh layout/probed_loads.tcl build/extracted/core.spice > FILE
 # Each load is the net's whole extracted wiring capacitance less the wire
 # estimates that the leaf schematics inside the probed copy still carry.
-# Coupling to other nets is counted as load to ground.
+# Coupling to other nets is counted as load to ground, except to the alpha
+# array's bottom plates, whose estimates the alpha array's schematic carries.
 
 set estimates {SUM 15.1e-15 OUT1 20e-15 X 0.0 OUT 20e-15}
+# names of the same nets in the extracted core, which follow the schematic
+set extracted_name {SUM sum OUT1 xamp_out1 X xamp_x OUT out}
 set where {SUM {gain_array: CTRACK 15 fF and CCOUPLE 0.1 fF} OUT1 {ota_a1: COUT 20 fF}
     X {none} OUT {ota_a2: COUT 20 fF}}
 
@@ -27,6 +30,7 @@ if {![regexp -line {^\.subckt core } $text]} {
 dict for {net estimate} $estimates {
     dict set total $net 0.0
     dict set seen $net 0
+    dict set probed [dict get $extracted_name $net] $net
 }
 foreach line [split $text \n] {
     if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second value]} {
@@ -36,8 +40,11 @@ foreach line [split $text \n] {
         puts stderr "unreadable capacitance in: $line"
         exit 2
     }
-    foreach net [list $first $second] other [list $second $first] {
-        if {[dict exists $total $net] && $net ne $other} {
+    set first [string tolower $first]
+    set second [string tolower $second]
+    foreach name [list $first $second] other [list $second $first] {
+        if {[dict exists $probed $name] && $name ne $other && ![string match *bottom* $other]} {
+            set net [dict get $probed $name]
             dict set total $net [expr {[dict get $total $net] + $value}]
             dict set seen $net 1
         }

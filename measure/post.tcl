@@ -92,6 +92,21 @@ switch -- $bench {
         }
         emit [dict merge $result [figures::op_deviations $raw {8 2}]]
     }
+    step {
+        set names {}
+        foreach step {1 2} {
+            lappend names step_before_$step step_final_$step step_peak_$step baseline_before_$step baseline_after_$step
+        }
+        set raw [measure::read_log $log $names]
+        set result [dict create]
+        foreach {name step} {g8 1 g2 2} {
+            dict set result ${name}_overshoot_pct [figures::overshoot_pct [dict get $raw step_before_$step] \
+                                         [dict get $raw step_final_$step] [dict get $raw step_peak_$step]]
+            dict set result ${name}_noise_gain [figures::step_gain [dict get $raw baseline_before_$step] \
+                                         [dict get $raw baseline_after_$step] [dict get $raw step_before_$step] [dict get $raw step_final_$step]]
+        }
+        emit $result
+    }
     noise {
         set raw [measure::read_log $log {sum_tran vob_tran out1_tran x_tran out_tran sum_op out1_op x_op out_op}]
         set tables [dict create]

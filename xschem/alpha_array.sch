@@ -306,3 +306,58 @@ C {ipin.sym} -300 -20 0 0 {name=p7 lab=P1E}
 C {ipin.sym} -300 10 0 0 {name=p8 lab=P1EB}
 C {iopin.sym} -300 40 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 70 0 0 {name=p10 lab=VSS}
+T {wire and plate estimates from the extracted core: bottom plates to the substrate and code lines, fringe to X, OUT2 and each other} 0 4900 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 5000 0 0 {name=CPLATE1 model=cparasitic C=9.3f spiceprefix=X comment="Metal5 plate to substrate; an off group hangs it on X"}
+C {lab_pin.sym} 0 4970 0 0 {name=lest1 lab=BOTTOM1}
+C {lab_pin.sym} 0 5030 0 0 {name=lest2 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 5000 0 0 {name=CPLATE2 model=cparasitic C=9.3f spiceprefix=X}
+C {lab_pin.sym} 200 4970 0 0 {name=lest3 lab=BOTTOM2}
+C {lab_pin.sym} 200 5030 0 0 {name=lest4 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 5000 0 0 {name=CPLATE4 model=cparasitic C=12.1f spiceprefix=X}
+C {lab_pin.sym} 400 4970 0 0 {name=lest5 lab=BOTTOM4}
+C {lab_pin.sym} 400 5030 0 0 {name=lest6 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 5000 0 0 {name=CPLATE8 model=cparasitic C=28.9f spiceprefix=X}
+C {lab_pin.sym} 600 4970 0 0 {name=lest7 lab=BOTTOM8}
+C {lab_pin.sym} 600 5030 0 0 {name=lest8 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 5000 0 0 {name=CFRINGE1 model=cparasitic C=1.7f spiceprefix=X}
+C {lab_pin.sym} 800 4970 0 0 {name=lest9 lab=X}
+C {lab_pin.sym} 800 5030 0 0 {name=lest10 lab=BOTTOM1}
+C {sg13g2_pr/cap_cpara.sym} 1000 5000 0 0 {name=CFRINGE2 model=cparasitic C=2.6f spiceprefix=X}
+C {lab_pin.sym} 1000 4970 0 0 {name=lest11 lab=X}
+C {lab_pin.sym} 1000 5030 0 0 {name=lest12 lab=BOTTOM2}
+C {sg13g2_pr/cap_cpara.sym} 1200 5000 0 0 {name=CFRINGE4 model=cparasitic C=4.8f spiceprefix=X}
+C {lab_pin.sym} 1200 4970 0 0 {name=lest13 lab=X}
+C {lab_pin.sym} 1200 5030 0 0 {name=lest14 lab=BOTTOM4}
+C {sg13g2_pr/cap_cpara.sym} 1400 5000 0 0 {name=CFRINGE8 model=cparasitic C=9.3f spiceprefix=X}
+C {lab_pin.sym} 1400 4970 0 0 {name=lest15 lab=X}
+C {lab_pin.sym} 1400 5030 0 0 {name=lest16 lab=BOTTOM8}
+C {sg13g2_pr/cap_cpara.sym} 1600 5000 0 0 {name=COUT1 model=cparasitic C=0.17f spiceprefix=X}
+C {lab_pin.sym} 1600 4970 0 0 {name=lest17 lab=OUT2}
+C {lab_pin.sym} 1600 5030 0 0 {name=lest18 lab=BOTTOM1}
+C {sg13g2_pr/cap_cpara.sym} 1800 5000 0 0 {name=COUT2 model=cparasitic C=0.16f spiceprefix=X}
+C {lab_pin.sym} 1800 4970 0 0 {name=lest19 lab=OUT2}
+C {lab_pin.sym} 1800 5030 0 0 {name=lest20 lab=BOTTOM2}
+C {sg13g2_pr/cap_cpara.sym} 2000 5000 0 0 {name=COUT4 model=cparasitic C=0.16f spiceprefix=X}
+C {lab_pin.sym} 2000 4970 0 0 {name=lest21 lab=OUT2}
+C {lab_pin.sym} 2000 5030 0 0 {name=lest22 lab=BOTTOM4}
+C {sg13g2_pr/cap_cpara.sym} 2200 5000 0 0 {name=COUT8 model=cparasitic C=0.46f spiceprefix=X}
+C {lab_pin.sym} 2200 4970 0 0 {name=lest23 lab=OUT2}
+C {lab_pin.sym} 2200 5030 0 0 {name=lest24 lab=BOTTOM8}
+C {sg13g2_pr/cap_cpara.sym} 2400 5000 0 0 {name=CPAIR12 model=cparasitic C=1.9f spiceprefix=X}
+C {lab_pin.sym} 2400 4970 0 0 {name=lest25 lab=BOTTOM1}
+C {lab_pin.sym} 2400 5030 0 0 {name=lest26 lab=BOTTOM2}
+C {sg13g2_pr/cap_cpara.sym} 2600 5000 0 0 {name=CPAIR14 model=cparasitic C=3.0f spiceprefix=X}
+C {lab_pin.sym} 2600 4970 0 0 {name=lest27 lab=BOTTOM1}
+C {lab_pin.sym} 2600 5030 0 0 {name=lest28 lab=BOTTOM4}
+C {sg13g2_pr/cap_cpara.sym} 2800 5000 0 0 {name=CPAIR18 model=cparasitic C=3.6f spiceprefix=X}
+C {lab_pin.sym} 2800 4970 0 0 {name=lest29 lab=BOTTOM1}
+C {lab_pin.sym} 2800 5030 0 0 {name=lest30 lab=BOTTOM8}
+C {sg13g2_pr/cap_cpara.sym} 3000 5000 0 0 {name=CPAIR24 model=cparasitic C=5.7f spiceprefix=X}
+C {lab_pin.sym} 3000 4970 0 0 {name=lest31 lab=BOTTOM2}
+C {lab_pin.sym} 3000 5030 0 0 {name=lest32 lab=BOTTOM4}
+C {sg13g2_pr/cap_cpara.sym} 3200 5000 0 0 {name=CPAIR28 model=cparasitic C=0.27f spiceprefix=X}
+C {lab_pin.sym} 3200 4970 0 0 {name=lest33 lab=BOTTOM2}
+C {lab_pin.sym} 3200 5030 0 0 {name=lest34 lab=BOTTOM8}
+C {sg13g2_pr/cap_cpara.sym} 3400 5000 0 0 {name=CPAIR48 model=cparasitic C=3.2f spiceprefix=X}
+C {lab_pin.sym} 3400 4970 0 0 {name=lest35 lab=BOTTOM4}
+C {lab_pin.sym} 3400 5030 0 0 {name=lest36 lab=BOTTOM8}
