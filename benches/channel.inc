@@ -4,7 +4,7 @@
 * (transfer), and models the photodiode on node pd.
 
 .param tramp=5u tstart=10u period=3.2u thigh=1.645u
-.param vob=0.5 code8=3 code2=1
+.param vob=0.5 code8=2 code2=0
 .param c8b0={code8-2*floor(code8/2)} c8b1={floor(code8/2)-2*floor(code8/4)}
 .param c8b2={floor(code8/4)-2*floor(code8/8)} c8b3={floor(code8/8)-2*floor(code8/16)}
 .param c2b0={code2-2*floor(code2/2)} c2b1={floor(code2/2)-2*floor(code2/4)}
@@ -46,6 +46,11 @@ vtxprime txprime 0 dc 0 pwl(0 0 {tramp+2u} 0 {tramp+2.005u} 1 {tramp+2.125u} 1 {
 btx txs 0 v=v(vpixp)*max(v(txn),v(txprime))
 rtx txs tx 1k
 rsel vpixp sel 1k
+
+* photodiode rest: while TX is low the photodiode node is pulled to the
+* floating diffusion's level, as a pinned photodiode emptied by every transfer
+* would be, so that opening TX moves no charge left by an earlier cycle
+bpdrest 0 pd i=1u*(1-max(v(txn),v(txprime)))*(v(xpix.fd)-v(pd))
 
 xpix vpixd rst tx sel pd col 0 pixel4t
 xcolwire col 0 cparasitic C=2p
