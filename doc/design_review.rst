@@ -5,8 +5,15 @@ The plan was reviewed before design work by reviewers who saw only the
 specification and the plan. They worked cases by hand from the kit's model
 files and ran no simulation. A second review of the plan and the
 specification found four more cases (R2-1 to R2-4), also without simulation.
-Each finding is listed with the test or run that covers it, and with its
-state in this release.
+The first cut was then read as a review of its own (RV-1 to RV-5), from its
+netlists, benches and the waveforms of its sign-off runs with a few extra
+runs of single cells, and the plan for the drawn core was read against the
+landed project and the sign-off command's help (RV-6 to RV-9). The changes
+made since (the SUM reset cell, the pixel, the drawn core, the restated alpha
+codes and the benches after layout) were reviewed once more by a reviewer
+who saw only the specification and the changed plan (RV-10 onwards). Each
+finding is listed with the test or run that covers it, and with its state in
+this release.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +31,8 @@ state in this release.
        amplifier.
      - high
      - Bench-only noiseless DC paths from OUT1 to SUM and from OUT to X
-       (``benches/probed.inc``). They are 1 GOhm, not the planned 1 TOhm,
-       because of R2-3.
+       (``benches/probed.inc``). They are 100 MOhm and 30 MOhm, not the
+       planned 1 TOhm, because of R2-3 and RV-3.
      - stab and noise print SUM minus VOB from the operating point against
        the clocked amplify phase (rows ``stab_op_sum`` and
        ``noise_op_sum``, 2 mV); stab also prints the overshoot of a small
@@ -132,14 +139,85 @@ state in this release.
        by volts while SUM still matches, so the operating-point check passes
        on a wrongly biased A2.
      - medium
-     - DC paths of 1 GOhm, and OUT and X compared with the clocked values
-       as well as SUM.
+     - DC paths of 100 MOhm (SUM) and 30 MOhm (X), and OUT and X compared
+       with the clocked values as well as SUM.
      - Rows ``stab_op_outputs`` and ``stab_op_divider`` (20 mV).
    * - R2-4
      - Gain and settling rows bind the extracted core, but nothing places
        the extracted core in those benches.
      - medium
-     - The gain and settle benches will run the whole channel with the
-       extracted core in place of its schematic, under the same limits.
-     - Not built yet: the core's layout and its configuration are on the
+     - The core carries its layout key in the channel's configuration, so
+       every channel transient bench simulates the extracted core.
+     - ``gain2_error``, ``gain8_error`` and ``settling_gain8`` at every
+       corner on the extracted core; ``core_gain8_error`` in the core's own
+       configuration.
+   * - RV-1
+     - The charge that the SUM reset switch left on SUM followed VDD: the
+       held output sat 5 mV to 10.5 mV high at gain 8, the supply shift was
+       4.75 mV at tt and the offset sigma missed its stretch row.
+     - high
+     - The switch's gate high level comes from a bias unit into two diodes,
+       its falling edge is starved to a fixed current, and the dummy turns
+       on only after the switch is off (four attempts in the design notes).
+     - ``supply_shift_gain8`` at every corner, ``offset_sigma_gain8``
+       (stretch), ``switch_ron``.
+   * - RV-2
+     - At ss_hot the column settled with a 0.15 us tail, because the 20u/2u
+       follower's gate dominated FD and dragged it after the column.
+     - medium
+     - A pixel whose FD is set by its own capacitor, a 2u/0.5u follower and
+       a 12 uA sink (RV-5).
+     - ``settling_gain8`` at every corner, with the column's own settling
+       printed beside it (``col_settle_us``).
+   * - RV-3
+     - ``stab_op_outputs`` read 19.7 mV against 20 mV at ff_hot.
+     - low
+     - X's DC path is 30 MOhm and SUM's 100 MOhm; the check stays at 20 mV.
+     - ``stab`` at every corner.
+   * - RV-4
+     - The plan's budgets for supply shift and noise were optimistic.
+     - low
+     - The datasheet's budget tables are restated from measured terms.
+     - The datasheet's budget tables.
+   * - RV-5
+     - The bench pixel did not fit a pixel and converted 3.5 uV per
+       electron.
+     - medium
+     - Four transistors in a 6 um pitch with a cap_cmim on FD, at least
+       20 uV per electron.
+     - ``pixel_headroom``, ``settle`` and ``noise`` at every corner; the
+       datasheet's pixel section.
+   * - RV-6
+     - The kit's cparasitic is an ideal element to LVS, so the core's LVS
+       would fail on the leaves' wire estimates.
+     - high
+     - ``make lvs-netlist`` writes an LVS view of each leaf without the
+       estimates, and the core's LVS schematic is built from those.
+     - ``hazel_core`` lvs.
+   * - RV-7
+     - stab and noise use a probed copy that the layout key cannot reach.
+     - high
+     - The probed copy's loads on SUM, OUT1, X and OUT come from the
+       extracted core (``benches/probed_loads.inc``, held equal to a fresh
+       extraction by the rebuilt check), the alpha array's schematic carries
+       the extracted plate estimates, and a transient step runs on the
+       unprobed extracted channel.
+     - ``stab`` at every corner; rows ``step_overshoot_gain8`` and
+       ``step_overshoot_gain2``.
+   * - RV-8
+     - Off groups' bottom plates land on X and take it over its 30 fF
+       budget.
+     - high
+     - No lower metal under the array; X and the ratio per code measured on
+       the extracted core. X carries 77 fF to 132 fF, so the budget cannot
+       hold, and the codes are restated to 2 at gain 8 and 0 at gain 2.
+     - ``core_divider`` with rows ``divider_ratio_gain8`` and
+       ``divider_ratio_gain2``; ``divider_x_parasitic`` stands unmet on the
        pending list.
+   * - RV-9
+     - A layout fault aimed at a gain row would void the run, because SUM
+       was not labelled in the top cell.
+     - medium
+     - SUM, OUT1 and X are labelled on metal in the core's top cell.
+     - The layout fault (SUM shields shorted to the track) fails LVS by its
+       net count.
