@@ -2,8 +2,9 @@ Stability of every alpha code
 =============================
 
 This file is written by ``doc/sweep.tcl`` from the runs of ``make sweep``
-(the ``stab`` bench at tt on the schematics, one run a code and range); it
-is not edited by hand. The stated codes are 3 at gain 8 and 1 at gain 2.
+(the ``stab`` bench at tt, one run a code and range, on the leaf schematics
+with the extracted core's loads on SUM, OUT1, X and OUT); it is not edited
+by hand. The stated codes are 2 at gain 8 and 0 at gain 2.
 A code is stable where its phase margin is positive.
 
 .. list-table::
@@ -18,132 +19,132 @@ A code is stable where its phase margin is positive.
      - gain 2 overshoot (%)
      - stable in both
    * - 0
-     - 78.4
+     - 73.9
      - 0
-     - 0
-     - 65.5
-     - 0
-     - 0
+     - 0.243
+     - 56.2
+     - 0.301
+     - 0.762
      - yes
    * - 1
-     - 73.8
+     - 68.8
      - 0
-     - 0.00785
-     - 56.4
-     - 0.223
-     - 0.54
+     - 0.261
+     - 48.7
+     - 1.62
+     - 7.69
      - yes
    * - 2
-     - 69.4
-     - 0
-     - 0.03
-     - 49.3
-     - 1.52
-     - 5.21
+     - 63.8
+     - 0.0131
+     - 0.594
+     - 42.8
+     - 3.02
+     - 14.3
      - yes
    * - 3
-     - 65.4
-     - 0.0265
-     - 0.612
-     - 44
-     - 2.89
-     - 11.2
+     - 59.4
+     - 0.511
+     - 2.8
+     - 38.4
+     - 4.33
+     - 19.7
      - yes
    * - 4
-     - 61.5
-     - 0.516
-     - 2.68
-     - 39.8
-     - 4.26
-     - 16.5
-     - yes
-   * - 5
-     - 58
-     - 1.23
-     - 5.37
-     - 36.5
-     - 5.38
-     - 20.9
-     - yes
-   * - 6
-     - 54.8
-     - 2.01
-     - 8.24
-     - 33.9
-     - 6.34
+     - 55.1
+     - 1.3
+     - 6.19
+     - 34.6
+     - 5.55
      - 24.7
      - yes
+   * - 5
+     - 51.8
+     - 2.03
+     - 9.27
+     - 31.9
+     - 6.46
+     - 28.5
+     - yes
+   * - 6
+     - 48.9
+     - 2.7
+     - 12.2
+     - 29.7
+     - 7.29
+     - 31.7
+     - yes
    * - 7
-     - 52.1
-     - 2.71
-     - 11
-     - 31.8
-     - 7.26
+     - 46.4
+     - 3.39
+     - 14.8
      - 27.9
+     - 8.14
+     - 34.5
      - yes
    * - 8
-     - 49.5
-     - 3.49
-     - 13.6
-     - 29.9
-     - 8.21
-     - 30.8
-     - yes
-   * - 9
-     - 47.3
-     - 4.15
-     - 16
-     - 28.5
-     - 9.04
-     - 33.2
-     - yes
-   * - 10
-     - 45.4
-     - 4.74
-     - 18.2
-     - 27.2
-     - 9.82
-     - 35.3
-     - yes
-   * - 11
-     - 43.7
-     - 5.27
-     - 20.2
+     - 43.9
+     - 4.11
+     - 17.6
      - 26.1
-     - 10.5
+     - 9.04
      - 37.2
      - yes
-   * - 12
-     - 42.2
-     - 5.84
-     - 22
-     - 25.1
+   * - 9
+     - 42
+     - 4.68
+     - 19.9
+     - 24.8
+     - 9.78
+     - 39.3
+     - yes
+   * - 10
+     - 40
+     - 5.26
+     - 22.2
+     - 23.5
+     - 10.6
+     - 41.5
+     - yes
+   * - 11
+     - 38.5
+     - 5.73
+     - 24
+     - 22.6
      - 11.2
-     - 38.9
+     - 43.1
+     - yes
+   * - 12
+     - 37
+     - 6.34
+     - 25.9
+     - 21.6
+     - 11.9
+     - 44.8
      - yes
    * - 13
-     - 40.8
-     - 6.39
-     - 23.7
-     - 24.3
-     - 11.8
-     - 40.3
+     - 35.9
+     - 6.82
+     - 27.4
+     - 20.8
+     - 12.4
+     - 46.1
      - yes
    * - 14
-     - 39.6
-     - 6.92
-     - 25.2
-     - 23.5
-     - 12.4
-     - 41.7
+     - 34.7
+     - 7.33
+     - 29
+     - 20.1
+     - 13
+     - 47.5
      - yes
    * - 15
-     - 38.5
-     - 7.41
-     - 26.6
-     - 22.9
-     - 13
-     - 42.9
+     - 33.8
+     - 7.73
+     - 30.2
+     - 19.5
+     - 13.5
+     - 48.5
      - yes
 
 Codes not stable in both ranges: 0 of 16.
