@@ -14,7 +14,7 @@ Floating diffusion above its reset level after power-up
    benches hold RST at vpix through the ramp and release it 1 us after.
 
 Reset level depends on the previous signal
-   The source follower's gate-source capacitance dominates FD. A reset after
+   The source follower's gate-source capacitance dominated FD. A reset after
    a low column lets the column's late rise couple FD above the soft-reset
    limit, which RST cannot pull down, so the column's reset level ranges from
    1.09 V to 1.89 V at ss_cold (``pixel_headroom``, ``col_rereset``). CDS
@@ -24,16 +24,57 @@ Reset level depends on the previous signal
 
 Small source follower
    A 2u/1u follower left FD with a few fF, so RST feedthrough reached
-   0.22 V and the ss_cold reset fell to 0.88 V. The follower is 20u/2u.
+   0.22 V and the ss_cold reset fell to 0.88 V. The follower was made
+   20u/2u until FD got a capacitor of its own.
 
 Wide reset transistor
    A 4u/2u RST gave a 1.014 V column reset at ss_cold and 480 ns settling,
    against 1.092 V and 336 ns for 1u/1u. Feedthrough grows with width and a
-   longer gate raises the threshold, so RST stays 1u/1u.
+   longer gate raises the threshold, so RST stayed 1u/1u. With C1 on FD it
+   is 0.3u/0.5u, and the ss_cold reset is 1.136 V with 36 mV feedthrough.
 
 Soft NMOS unit
    A 2 um long unit lost 3.7 % of its current with the column at 0.3 V. The
    8u/4u unit halves that; the sink carries 7.8 uA to 7.9 uA there.
+
+Follower gate dominating the floating diffusion
+   The 20u/2u follower made FD about 44 fF, mostly its own gate, which is
+   3.5 uV per electron, and its gate-source capacitance dragged FD after the
+   falling column. FD fell another 37 mV over 1.35 us after TX, and the column
+   and OUT settled with a time constant near 0.15 us at ss_hot
+   (``settling_gain8`` 1.23 us). The pixel now fits a 6.0 um pitch with a
+   2u/0.5u follower, and its FD capacitance is set by a cap_cmim.
+
+TX kick with the smallest MIM
+   With 0.3u/0.5u RST and TX, a 1u/0.5u follower and the smallest legal MIM
+   (1.14 um x 1.145 um, 2.1 fF), FD held about 3.9 fF and the TX edge lifted
+   the column by 75 mV at tt (``pixel_tx_kick``, limit 50 mV). The worst
+   pulse is the dark one after the second reset, where FD sits too high for
+   TX to clamp it. The kick is the TX overlap over the FD capacitance, and TX
+   is already at the kit's narrowest width, so C1 grew. A 1.65 um square left
+   49.7 mV at ff_cold, and a 1.75 um square (4.9 fF, FD 6.55 fF at ff_cold)
+   gives 46.3 mV there while the conversion gain stays above 21 uV per
+   electron at ss.
+
+Column tail through the follower and the select device
+   With the 1u/0.5u follower, a 1u/0.45u select device and the 8 uA sink, the
+   column alone took 1.03 us at ss_hot to enter its 0.125 mV band and
+   ``settle8_us`` was 1.10 us. FD had settled by then (its error a seventh of
+   the column's), so the tail was the column's own source resistance, the
+   follower's 1/gm and the select device's channel in series, against
+   3.5 pF, which the amplifier's slewing disturbs through C_S. A 2u/0.5u
+   follower, a 2u/0.45u select device and a 12 uA sink of twelve units take
+   the column to 0.75 us and ``settle8_us`` to 0.77 us there.
+
+Photodiode memory with a small floating diffusion
+   Between transfers the bench photodiode node kept the level of the last
+   signal, and the next transfer shared it with FD. Against 44 fF its 2 fF
+   gave back 4 % of the previous signal. Against 7 fF the share is 22 %, so
+   the gain bench's 0.03 V level came out at 0.134 V and its gain-2 full
+   scale at 0.537 V at ss_cold (``column_fullscale_gain2``). The channel
+   benches now pull the photodiode node to FD while TX is low, as a pinned
+   photodiode emptied by every transfer would be, and their calibration
+   currents are a sixth of the old ones.
 
 Bias bank
 ---------
@@ -227,3 +268,134 @@ ngspice traps
    small-signal benches save everything. ``pulse`` ignores a pulse count, so
    patterns that stop are gated or written out. ``vector(n)`` counts from 0
    rather than holding zeros.
+
+Layout
+------
+
+Figures in this section are from the extracted capacitor arrays (``signoff
+extract`` on the scratch configuration of the two array cells, layout drawn
+by ``make arrays``).
+
+Kit MOS vias
+   The kit's Magic MOS generator with its default vias drew Metal2 gate and
+   source/drain pads that broke M2.b (0.15 um between the joined gate bar and
+   the strips) and M2.d (gate pads under 0.144 um2). The switches are drawn
+   with ``viasrc 0 viadrn 0 viagate 0``, the gates joined by the generator's
+   Metal1 bar (``conn_gates 1 botc 0``), and the vias are drawn by the array
+   script.
+
+PMOS without a well tie
+   The inverters' PMOS failed LU.a on their own. They sit in one well with an
+   N+ tap strip under the VDD rail.
+
+TopVia1 at a strap end
+   A TopVia1 flush with the end of a TopMetal1 strap failed TV1.d (0.42 um
+   enclosure). The strap runs 0.5 um past the via.
+
+Magic in batch
+   An error in a batch script ends Magic with status 0. The driver catches
+   every error and exits 1.
+
+Couplings on the alpha array's nets
+   The first cut had bottom-plate tracks 0.4 um apart and channel buses 0.5 um
+   apart, and the X and OUT2 buses ran side by side above the switches. It
+   extracted 13.9 fF from OUT2 to BOTTOM1, 26 fF from BOTTOM4 to BOTTOM8 and
+   4.6 fF from X to OUT2, where an off group's plate (at X) adds to alpha1 or
+   to X's load. The groups were placed again so that a column needs at most
+   two tracks, 2 um apart, each alpha1 unit sits in a corner among VSS plates
+   with a route of its own, OUT2 leads the channel behind a grounded shield,
+   and the bottom-plate and OUT2 buses run under the switches, 2 um away from
+   X. OUT2 to each bottom plate is now 0.16 fF to 0.46 fF and X to OUT2
+   2.0 fF, of which 1.07 fF is the two units' own fringe.
+
+X's load from the units themselves
+   Magic gives each 5.72 um unit 0.76 fF from its top plate to the substrate
+   and 0.53 fF from top to bottom plate outside the device, and the M5
+   bottom-plate margin changes the first little (0.66 fF at 2.5 um). The 34
+   units on X thus put about 26 fF on X before any wire, and X extracts
+   36.6 fF to VSS. The gain array's units give 1.78 fF each to SUM, which
+   extracts 21.4 fF to VSS against the schematic's 15 fF estimate.
+
+rppd without EXTBlock
+   Magic writes no EXTBlock (111/0) over an rppd, so the deck saw no
+   resistor in A2's first cut. Each op-amp cell carries the block as a
+   ``MASKHINTS_EXTBLOCK`` property, 0.2 um beyond the resistor's poly. In
+   this Magic the property's values are read in microns, not internal units.
+
+Thick-oxide marker between unlike devices
+   In sum_reset a 1 um and a 0.3 um PMOS 1.4 um apart failed TGO.f, because
+   the generated ThickGateOx bridged the gap only beside the narrow device.
+   Devices of unlike width stand 1.6 um apart, so that the marker does not
+   bridge. The input pair's equal halves stand 1.2 um apart and merge.
+
+Rails reached from another row
+   The tail source's drains land on the cascode's source rail, and the
+   cascode's drains on the pair's tail rail. In A2 the cascode is wider than
+   the pair, and three of its drains landed beside the tail rail, which LVS
+   reported as unmatched nets. Such a rail now runs under every riser that
+   lands on it.
+
+Risers crossing in a shared channel
+   The pair (from above) and the NMOS mirror (from below) first shared the
+   mirror and first buses, so a riser of one met a riser of the other at the
+   same x. The layout script's own Metal2 spacing check stopped it before
+   DRC. Each row now has its own pair of buses, joined on Metal4 beside the
+   pair.
+
+Miller capacitor straps
+   Joining every Miller unit to the first drew a diagonal Metal5 strap that
+   missed the opposite unit's plate. Units are joined to their row and
+   column neighbours only.
+
+Capacitors over 30 um
+   Magic's cap_cmim generator draws at most 30 um a side. A1's Miller
+   capacitor is four 19.37 um units and A2's CBIAS three 21.05 um units,
+   repeated in the schematics, within 0.04 % of the single devices with the
+   40 aF/um perimeter term.
+
+Op-amp wiring loads
+   Extracted wiring capacitance of the op-amp cells (``signoff extract`` on
+   the scratch configuration of the three cells, layout drawn by ``make
+   opamps``) against the schematics' estimates, in fF. The total counts
+   every coupling of the net, to VSS and to other nets. The tail well's
+   junction to the substrate is not in the extraction.
+
+   =====  =========  =========  =========  =========  ========
+   net    A1 to VSS  A1 total   A2 to VSS  A2 total   estimate
+   =====  =========  =========  =========  =========  ========
+   OUT    25.9       43.8       14.9       34.5       20
+   first  10.9       23.9       8.0        18.6       10
+   tail   0.5        13.3       2.0        15.6       10
+   INN    0.7        7.5        0.8        6.7
+   =====  =========  =========  =========  =========  ========
+
+   INN has no extracted coupling to OUT in either op-amp. In sum_reset SUM
+   extracts 1.2 fF to VSS and 1.9 fF in total.
+
+SUM stack against its shields
+   The first core had the grounded TopMetal2 shields 4.0 um off the SUM
+   track's centre, which left 1.9 um between a shield and the 2.2 um via
+   stack where SUM drops to Metal3 (TM2.b asks 2 um). The shields sit
+   4.5 um off the centre and overlap the gain array's own shields.
+
+Divider node X on the drawn core
+   The plan held X's parasitic to 30 fF. On the extracted core it is 77 fF
+   to 132 fF depending on the code (``core_divider``, every corner): 40 fF of
+   X's wiring and top plates, and 1.8 fF a half-unit of Metal5 bottom plate
+   to the substrate for every group that is off. Three layouts of the alpha
+   array were extracted on the way (the first placement, groups regrouped so
+   that each column needs at most two bottom-plate tracks, and a wider
+   Metal5 margin of 2.5 um, which took the plate to 0.66 fF a unit only),
+   and none came near 30 fF, because most of it is the units' own plates.
+   The codes were restated from the extracted ratio (``doc/alpha.rst``):
+   code 3 at gain 8 had Q 0.84 and code 1 at gain 2 Q 1.0, and the probed
+   stab bench read 1.62 dB of gain-2 peaking at tt and 2.4 dB at ff_hot with
+   code 1. Codes 2 and 0 give 0.30 dB and 0.67 dB there.
+
+Stability at full-scale output
+   A scratch copy of the ``stab`` bench with a 2.0 V source in the X path
+   holds OUT at 2.50 V in the operating point, where A2's output device has
+   the least room. At ss_hot (VDD 3.0 V) the composite margins are 64 deg at
+   gain 8 and 57 deg at gain 2, with 0 dB and 0.26 dB of peaking; at ff_cold
+   they are 63 deg and 56 deg, with 0.04 dB and 0.41 dB (probed copy with the
+   extracted loads, through ``signoff sim``).

@@ -221,3 +221,60 @@ this release.
      - SUM, OUT1 and X are labelled on metal in the core's top cell.
      - The layout fault (SUM shields shorted to the track) fails LVS by its
        net count.
+   * - RV-10
+     - On the extracted divider 1 + alpha is 3.24 + 0.96 code, so code 0
+       gives alpha 2.24 and code 15 about 16.6, where the specification
+       has the code set alpha from 1 to 16. Gain 2 would be flat at
+       1 + alpha = 2.97, below the lowest reachable 3.24 (code 0 gives
+       Q 0.77).
+     - medium
+     - Not fixed in this release. Keeping an off group's bottom plate off X
+       needs a switch on each group's X side, which brings its own junction
+       to X; the datasheet states alpha per code as measured on the
+       extracted core. The item stands on the pending list.
+     - ``core_divider`` at every corner (every code's 1 + alpha), rows
+       ``divider_ratio_gain8`` and ``divider_ratio_gain2``; pending
+       ``alpha_range``.
+   * - RV-11
+     - The TX kick on the column depends on the bench photodiode's
+       capacitance, which the plan did not state: 49 mV to 53 mV at
+       vpix 3.4 V, ff, -40 C with the MIM low and 5 fF on the photodiode,
+       and 64 mV to 79 mV with 2 fF or less.
+     - medium
+     - The benches state the photodiode model and its capacitance in
+       ``benches/channel.inc`` and ``pixel_headroom``, and the kick is held
+       at every corner, the ff corners at vpix 3.4 V with the MIM at its
+       low end.
+     - Row ``pixel_tx_kick`` at every corner.
+   * - RV-12
+     - The step rows' 12 % was described as the overshoot at 1 dB of
+       peaking; it is the overshoot at about 0.65 dB (1 dB is 14.6 %). A
+       slip of one code at gain 8 would pass every row.
+     - medium
+     - The description is corrected. A two-sided overshoot band does not
+       separate the codes on the channel, because the baseline step shows
+       no overshoot at codes 1 to 3 (0.02 % at code 3, 0.004 % at code 2,
+       tt, extracted core). The codes are held by the datasheet and by the
+       divider rows on the extracted core.
+     - Rows ``step_overshoot_gain8`` and ``step_overshoot_gain2``,
+       ``divider_ratio_gain8`` and ``divider_ratio_gain2``.
+   * - RV-13
+     - With the MIM at its high end FD is 7.74 fF, so the conversion gain
+       at the column is 17.4 uV per electron, below 20 if it is referred
+       to the column.
+     - low
+     - The conversion gain is stated at the floating diffusion, where it is
+       21.2 uV per electron or more at every corner; the datasheet gives
+       the figure at the column beside it.
+     - ``pixel_headroom`` at every corner (the datasheet's pixel table).
+   * - RV-14
+     - Stability was shown with OUT near 0.5 V only, while A2's output
+       device has the least room at 2.5 V with VDD at 3.0 V.
+     - low
+     - A scratch copy of ``stab`` with a 2.0 V offset in the X path holds
+       OUT at 2.50 V in the operating point. At ss_hot (3.0 V) the
+       composite margins are 64 deg (gain 8) and 57 deg (gain 2) with
+       0 dB and 0.26 dB of peaking; at ff_cold 63 and 56 deg with 0.04 dB
+       and 0.41 dB.
+     - The recorded run in the design notes; ``settle`` and ``inl`` reach
+       2.5 V at every corner in transient.
