@@ -9,13 +9,10 @@ vrstn rstn 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
 vtxn txn 0 pulse(0 1 {tstart+thigh+50n} 5n 5n 120n {period})
 vrange range 0 pwl(0 1 {tstart+2*period+50n} 1 {tstart+2*period+55n} 0 {tstart+3*period+50n} 0 {tstart+3*period+55n} 1)
 * photodiode: photocurrent drawn during the transfer pulse, and 2 fF of its
-* own capacitance. Between pulses its node rests near the transfer gate's
-* cut-off. The capacitance keeps the gate's falling edge from throwing the
-* node low, where the gate would leak the floating diffusion; more of it
-* would take charge from the floating diffusion when a large signal leaves
-* the diffusion below the cut-off.
+* own capacitance. Between pulses the rest source in channel.inc holds its
+* node at the floating diffusion's level.
 cpd pd 0 2f
-ipd pd 0 pwl(0 0 {tstart+thigh+65n} 0 {tstart+thigh+70n} 0.12u {tstart+thigh+145n} 0.12u {tstart+thigh+150n} 0)
+ipd pd 0 pwl(0 0 {tstart+thigh+65n} 0 {tstart+thigh+70n} 0.02u {tstart+thigh+145n} 0.02u {tstart+thigh+150n} 0)
 rpin pd pinbias 1t
 vpinbias pinbias 0 2
 
@@ -29,7 +26,7 @@ let drop[2] = 0.125
 * the column drop per unit of photocurrent; every later cycle's current is
 * then set for its column drop
 let ncycles = length(drop) + 1
-let calcurrent = 0.12u
+let calcurrent = 0.02u
 let tgain = tstart + period - 20n
 stop when time = $&tgain
 let tstop = tstart+4*period+0.5u

@@ -17,13 +17,10 @@ vrange range 0 pwl(0 1
 + {tstart+5*period+50n} 0 {tstart+5*period+55n} 1
 + {tstart+6*period+thigh+0.7u} 1 {tstart+6*period+thigh+0.705u} 0)
 * photodiode: photocurrent drawn during the transfer pulse, and 2 fF of its
-* own capacitance. Between pulses its node rests near the transfer gate's
-* cut-off. The capacitance keeps the gate's falling edge from throwing the
-* node low, where the gate would leak the floating diffusion; more of it
-* would take charge from the floating diffusion when a large signal leaves
-* the diffusion below the cut-off.
+* own capacitance. Between pulses the rest source in channel.inc holds its
+* node at the floating diffusion's level.
 cpd pd 0 2f
-ipd pd 0 pwl(0 0 {tstart+thigh+65n} 0 {tstart+thigh+70n} 0.12u {tstart+thigh+145n} 0.12u {tstart+thigh+150n} 0)
+ipd pd 0 pwl(0 0 {tstart+thigh+65n} 0 {tstart+thigh+70n} 0.02u {tstart+thigh+145n} 0.02u {tstart+thigh+150n} 0)
 rpin pd pinbias 1t
 vpinbias pinbias 0 2
 
@@ -41,7 +38,7 @@ let drop[6] = 0.3
 * the column drop per unit of photocurrent; every later cycle's current is
 * then set for its column drop
 let ncycles = length(drop) + 1
-let calcurrent = 0.12u
+let calcurrent = 0.02u
 let tgain = tstart + period - 20n
 stop when time = $&tgain
 let tstop = tstart+8*period+0.5u

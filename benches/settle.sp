@@ -3,8 +3,9 @@ hazel_column gain-8 settling of a 1 V output step through the pixel
 * output by 1 V; cycle 3 leaves 2.5 V, cycle 4 steps by 1 V again. The same
 * transient runs twice more, with cycle 2's and then cycle 4's amplify phase
 * long, and each long phase's end is the final value of its step; the
-* history up to the step is then exactly the same. The clock and pixel
-* pulses are written in the control section, cycle by cycle.
+* history up to the step is then exactly the same. The column is written
+* too, and settles against its own level at the long phase's end. The clock
+* and pixel pulses are written in the control section, cycle by cycle.
 .include channel.inc
 .include ../spice/channel.spice
 .csparam tstart={tstart} thigh={thigh} period={period}
@@ -14,11 +15,8 @@ vrstn rstn 0 pwl(0 0 1 0)
 vtxn txn 0 pwl(0 0 1 0)
 vrange range 0 dc 1
 * photodiode: photocurrent drawn during the transfer pulse, and 2 fF of its
-* own capacitance. Between pulses its node rests near the transfer gate's
-* cut-off. The capacitance keeps the gate's falling edge from throwing the
-* node low, where the gate would leak the floating diffusion; more of it
-* would take charge from the floating diffusion when a large signal leaves
-* the diffusion below the cut-off.
+* own capacitance. Between pulses the rest source in channel.inc holds its
+* node at the floating diffusion's level.
 ipd pd 0 pwl(0 0 1 0)
 cpd pd 0 2f
 rpin pd pinbias 1t
@@ -33,7 +31,7 @@ let drop[2] = 0.125
 let drop[3] = 0.25
 let drop[4] = 0.125
 let ncycles = length(drop)
-let calcurrent = 0.12u
+let calcurrent = 0.02u
 let perunit = 1
 let amplify = vector(ncycles)
 let starts = vector(ncycles + 1)
@@ -149,14 +147,17 @@ while run < 3
       echo "out_tx_min_$&k = $&dip"
       let k = k + 2
     end
-    linearize v(out)
+    linearize v(out) v(col)
     wrdata settle_out.txt v(out)
+    wrdata settle_col.txt v(col)
   else
     tran 1n $&tstop uic
     let step = 2*run
     let tlong = tstop - 10n
     meas tran final find v(out) at=$&tlong
+    meas tran colfinal find v(col) at=$&tlong
     echo "final_$&step = $&final"
+    echo "col_final_$&step = $&colfinal"
   end
   let run = run + 1
 end

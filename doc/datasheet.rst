@@ -58,7 +58,7 @@ Pins
 
 The pixel array has its own supply vpix (3.3 V within 3 %), which is also the
 high level of the pixel's RST and TX pulses. Column current flows from vpix
-through the pixel's source follower into the channel's 8 uA sink.
+through the pixel's source follower into the channel's 12 uA sink.
 
 Operation
 ---------
@@ -127,6 +127,77 @@ Each alpha gives the range a maximally flat closed-loop response; the
 derivation from measured unit-gain frequencies is in ``doc/alpha.rst``. The
 other codes are for test; ``doc/stability_sweep.rst`` records the margin and
 peaking of all 16 codes in both ranges at tt.
+
+Bench pixel
+-----------
+
+The benches drive the column from ``pixel4t``, a 4T pixel sized for a 6.0 um
+pitch; no layout is drawn. It is a bench cell, not part of the channel, and its photodiode is a
+bench model: a photocurrent drawn through TX during the transfer pulse, with
+the photodiode node returned to the floating diffusion's level while TX is
+low, as a pinned photodiode emptied by every transfer would be.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size
+     - reason
+   * - M1, RST
+     - sg13_hv_nmos 0.3u / 0.5u
+     - narrowest gate, least feedthrough onto FD as RST falls
+   * - M2, TX
+     - sg13_hv_nmos 0.3u / 0.5u
+     - narrowest gate, least kick onto FD as TX rises
+   * - M3, source follower
+     - sg13_hv_nmos 2u / 0.5u
+     - transconductance for the column's settling, about a fifth of FD
+   * - M4, row select
+     - sg13_hv_nmos 2u / 0.45u
+     - little series resistance in triode at a vpix gate
+   * - C1, FD capacitor
+     - cap_cmim 1.75 um x 1.75 um, 4.9 fF
+     - holds the TX kick on the column below 50 mV
+
+The photodiode takes the top 6.0 um x 3.4 um of the pixel, with TX at its
+corner. Below it a single active strip holds FD, RST, the VPIX contact, the
+follower, the select device and the COL contact, 2 um wide at M3 and M4, and
+C1 lies on MIM and Metal5 above the strip.
+
+In small signal the floating diffusion is about 7.2 fF at tt: C1 4.9 fF, M3 1.5 fF (its
+overlap to VPIX and its bootstrapped gate-source capacitance), the junctions
+and overlaps of M1 and M2 0.2 fF each, and an estimated 0.5 fF of wire. The
+``pixel_headroom`` bench takes 1 fC from the floating diffusion after its last
+transfer and reads the capacitance and the conversion gain from the step
+(schematic, ``pixel_headroom`` at each corner through ``signoff sim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - FD capacitance
+     - conversion gain at FD
+     - at the column
+   * - tt
+     - 7.06 fF
+     - 22.7 uV/e-
+     - 19.1 uV/e-
+   * - ss_cold
+     - 7.56 fF
+     - 21.2 uV/e-
+     - 17.8 uV/e-
+   * - ss_hot
+     - 7.58 fF
+     - 21.2 uV/e-
+     - 17.4 uV/e-
+   * - ff_cold
+     - 6.55 fF
+     - 24.5 uV/e-
+     - 20.8 uV/e-
+   * - ff_hot
+     - 6.56 fF
+     - 24.4 uV/e-
+     - 20.4 uV/e-
 
 Characteristics
 ---------------

@@ -382,11 +382,12 @@ Divider node X on the drawn core
    The plan held X's parasitic to 30 fF. On the extracted core it is 77 fF
    to 132 fF depending on the code (``core_divider``, every corner): 40 fF of
    X's wiring and top plates, and 1.8 fF a half-unit of Metal5 bottom plate
-   to the substrate for every group that is off. Three layouts of the alpha
-   array were extracted on the way (the first placement, groups regrouped so
-   that each column needs at most two bottom-plate tracks, and a wider
-   Metal5 margin of 2.5 um, which took the plate to 0.66 fF a unit only),
-   and none came near 30 fF, because most of it is the units' own plates.
+   to the substrate for every group that is off. Two placements of the
+   alpha array were extracted (the first, and one regrouped so that each
+   column needs at most two bottom-plate tracks), and single units were
+   extracted with a 2.5 um Metal5 margin (0.66 fF a unit) and with the
+   TopMetal1 coverage halved (0.57 fF a unit). None comes near 30 fF,
+   because most of it is the units' own plates.
    The codes were restated from the extracted ratio (``doc/alpha.rst``):
    code 3 at gain 8 had Q 0.84 and code 1 at gain 2 Q 1.0, and the probed
    stab bench read 1.62 dB of gain-2 peaking at tt and 2.4 dB at ff_hot with

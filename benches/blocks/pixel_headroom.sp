@@ -43,8 +43,12 @@ bpd pd_drive 0 v = v(fd_held) - v(step)
 rpd pd_drive pd 100k
 cpd pd 0 10f
 
+* 1 fC (6242 electrons) taken from the floating diffusion after the last
+* transfer, for its capacitance and the conversion gain
+iinject xpix.fd 0 pwl(0 0 28.5u 0 28.505u 5n 28.705u 5n 28.71u 0)
+
 .option method=gear reltol=1e-4
-.tran 1n 29u
+.tran 1n 30.1u
 
 .control
 save v(col) v(xpix.fd) @n.xload.xm1.nsg13_hv_nmos[vdss]
@@ -103,6 +107,15 @@ meas tran margin min headroom from=13u to=25u
 * reset again from the lowest level, with the bootstrap of a rising column
 meas tran colrereset find v(col) at=26.9u
 
+* conversion gain, read 1.3 us after the charge, when the column has settled
+meas tran fdbefore find v(xpix.fd) at=28.45u
+meas tran fdafter find v(xpix.fd) at=30u
+meas tran colbefore find v(col) at=28.45u
+meas tran colafter find v(col) at=30u
+let fd_cap_ff = 1/(fdbefore - fdafter)
+let cg_fd_uv = (fdbefore - fdafter)/6241.5*1e6
+let cg_col_uv = (colbefore - colafter)/6241.5*1e6
+
 let col_reset = colreset
 let fd_reset = fdreset
 let col_swing = colreset - collow
@@ -114,5 +127,6 @@ let sink_margin_mv = margin*1e3
 let col_rereset = colrereset
 print col_reset fd_reset rst_feedthrough_mv col_settle_ns tx_kick_mv
 print col_swing col_low sink_margin_mv sf_gain sf_gain_op col_rereset
+print fd_cap_ff cg_fd_uv cg_col_uv
 .endc
 .end
