@@ -112,21 +112,74 @@ Ranges
      - output full scale
    * - gain 8
      - 1
-     - 0011 (alpha 4)
+     - 0010 (1 + alpha = 5.17)
      - 8 / 1 units of 250 fF
      - 0.25 V
      - 0.5 V to 2.5 V
    * - gain 2
      - 0
-     - 0001 (alpha 2)
+     - 0000 (1 + alpha = 3.24)
      - 6 / 3 units
      - 0.6 V
      - 0.5 V to 1.7 V
 
-Each alpha gives the range a maximally flat closed-loop response; the
-derivation from measured unit-gain frequencies is in ``doc/alpha.rst``. The
-other codes are for test; ``doc/stability_sweep.rst`` records the margin and
-peaking of all 16 codes in both ranges at tt.
+Each code gives its range the response nearest to maximally flat (Q 0.71 at
+gain 8 and 0.77 at gain 2). The derivation from the measured unit-gain
+frequencies and the divider's ratio on the extracted core is in
+``doc/alpha.rst``. The parasitic on the divider node X (77 fF to 132 fF,
+mostly the off groups' bottom plates) raises every code's 1 + alpha above its
+drawn value of 2 + code, to 3.24 + 0.96 code at tt, so the code sets alpha
+from 2.24 to about 16.6. The other codes are for test;
+``doc/stability_sweep.rst`` records the margin and peaking of all 16 codes in
+both ranges at tt.
+
+Drawn core
+----------
+
+The core (A1, A2, the SUM reset cell, the alpha array and the gain array) is
+drawn by ``layout/core.tcl`` from the kit's Magic device generators and is
+clean in the kit's DRC deck and in LVS (``signoff run
+signoff/hazel_core.toml``). It measures 432 um by 127 um, 54,876 um2.
+
+.. figure:: core_layout.png
+
+   The core, west to east: gain array, SUM reset (under A1's west end), A1,
+   A2 and alpha array (``make doc/core_layout.png`` from the GDS).
+
+Both capacitor arrays are common-centroid inside a ring of dummies. The gain
+array is 3 by 3 units of 12.86 um with C_F at the centre and the SW2 pair
+point-symmetric about it. The alpha array is 8 by 8 half-units of 5.72 um,
+every group a point-symmetric pair; the layout script checks each group's
+centroid against the array's centre. Every unit's top plate leaves through
+one TopVia2 onto TopMetal2. SUM runs from the gain array to A1 on its own
+TopMetal2 track between two grounded shields, and no OUT, CFB or COL wire
+crosses it. No lower metal runs under the alpha array. Both op-amp input
+pairs are interdigitated in two-finger halves with a dummy finger at each
+end. ``layout/kit_rules.tcl`` measures LU.b (every N+ area within 20 um of a
+substrate tie; 10.8 um at worst) and the wide-line spacing rules on the
+core's GDS as well.
+
+Extracted wiring loads of the core's main nets, against the estimates that
+the schematics carried:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted, to every other net
+     - schematic estimate
+   * - SUM
+     - 45 fF
+     - 15 fF
+   * - OUT1
+     - 72 fF
+     - 28 fF
+   * - X
+     - 50 fF, and 1.8 fF a half-unit of every off group's plate
+     - none
+   * - OUT
+     - 64 fF
+     - 45 fF
 
 Bench pixel
 -----------
@@ -164,12 +217,18 @@ corner. Below it a single active strip holds FD, RST, the VPIX contact, the
 follower, the select device and the COL contact, 2 um wide at M3 and M4, and
 C1 lies on MIM and Metal5 above the strip.
 
-In small signal the floating diffusion is about 7.2 fF at tt: C1 4.9 fF, M3 1.5 fF (its
-overlap to VPIX and its bootstrapped gate-source capacitance), the junctions
-and overlaps of M1 and M2 0.2 fF each, and an estimated 0.5 fF of wire. The
-``pixel_headroom`` bench takes 1 fC from the floating diffusion after its last
-transfer and reads the capacitance and the conversion gain from the step
-(schematic, ``pixel_headroom`` at each corner through ``signoff sim``):
+The column is loaded by a 12 uA sink of twelve bias-bank units. After a
+gain-8 step it enters its 0.125 mV band (0.1 % of the 1 V output step over
+the gain) at most 0.78 us after P2 rises, at ss_hot (``settle`` bench with the
+extracted core, ``col_settle_us``).
+
+In small signal the floating diffusion is about 7.2 fF at tt: C1 4.9 fF, M3
+1.5 fF (its overlap to VPIX and its bootstrapped gate-source capacitance), the
+junctions and overlaps of M1 and M2 0.2 fF each, and an estimated 0.5 fF of
+wire. The ``pixel_headroom`` bench takes 1 fC from the floating diffusion
+after its last transfer and reads the capacitance and the conversion gain from
+the step (schematic, ``pixel_headroom`` at each corner through ``signoff
+sim``):
 
 .. list-table::
    :header-rows: 1
