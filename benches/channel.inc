@@ -16,6 +16,9 @@ vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vpixel vpixd 0 dc {vpix} pwl(0 0 {tramp} {vpix})
 vpulse vpixp 0 dc {vpix} pwl(0 0 {tramp} {vpix})
 iref vdd iref dc 5u pwl(0 0 {tramp} 5u)
+* pin and wire on IREF; without it the probed stab transient stopped on a
+* vanishing timestep at the reference node at ff_cold
+xirefwire iref 0 cparasitic C=1p
 vbase vobs 0 dc {vob} pwl(0 {vob} 1 {vob})
 rbase vobs vob 1k noisy=0
 bhalf half 0 v=v(vdd)/2

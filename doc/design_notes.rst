@@ -150,24 +150,80 @@ Attempt 4, a starved falling edge
    (``switch_ron``, ff_hot). The supply bench with this cell and the new
    pixel gives 0.24 mV at tt and 0.76 mV at worst (ff_cold).
 
-Runs at other supplies
-----------------------
+Corner crossings
+----------------
 
-While the blocks were designed, some block benches were run once outside CI,
-through scratch configurations, at supplies the locked corners do not pair
-with their process and temperature. None of them stopped a block or missed
-its target:
+Each block's shortest bench was run once outside CI at the crossings that
+the specification's ranges allow, through a scratch configuration (``signoff
+run --only spec`` with the project's block rows, schematics): ss at -40 C
+with VDD at 3.6 V (ss_cold_36), ff at 105 C with VDD at 3.0 V (ff_hot_30),
+and the passives against the transistors, ss at 105 C and 3.0 V with res and
+cap at bcs (ss_passive_bcs) and ff at -40 C and 3.6 V with res and cap at
+wcs (ff_passive_wcs). vpix was 3.2 V at ss and 3.4 V at ff. No block stopped
+working and no row was missed, except the divider's parasitic, which misses
+its 30 fF at every corner and stands on the pending list. Worst figure over
+the four crossings:
 
-- ``biasbank_op`` and ``pixel_headroom`` at ff_cold and ff_hot with VDD at
-  3.0 V, at ss_cold and ss_hot with VDD at 3.6 V, and at ff corners with vpix
-  at 3.2 V: the lowest column reset was 1.270 V, with 344 mV of sink margin.
-- ``ota_a1_ac`` and ``ota_a2_ac`` at ff_hot with 3.0 V and ss_cold with
-  3.6 V: no figure moved by more than 0.3 dB or 1 degree.
-- ``clockgen_tran`` and ``switch_ron`` at ff_hot with 3.0 V: every gap was
-  8.2 ns or more, and every on-resistance stayed inside its ss_hot value.
+.. list-table::
+   :header-rows: 1
 
-The other blocks, and the passives against the transistors, have not been
-run at such crossings.
+   * - bench, row
+     - limit
+     - worst
+     - where
+   * - ``pixel_headroom``, column swing
+     - at least 0.6 V
+     - 0.837 V
+     - ss_passive_bcs
+   * - ``pixel_headroom``, sink margin
+     - at least 50 mV
+     - 169 mV
+     - ss_cold_36
+   * - ``pixel_headroom``, TX kick
+     - at most 50 mV
+     - 43.3 mV
+     - ff_hot_30
+   * - ``pixel_headroom``, conversion gain at FD
+     - at least 20 uV per electron
+     - 21.2 uV per electron
+     - ss_cold_36
+   * - ``biasbank_op``, PMOS unit
+     - 0.97 uA to 1.03 uA
+     - 1.0015 uA
+     - ff_hot_30
+   * - ``ota_a1_ac``, DC gain / reset-loop margin
+     - 72 dB / 45 deg
+     - 79.8 dB / 69.1 deg
+     - ff_hot_30 / ss_passive_bcs
+   * - ``ota_a2_ac``, DC gain / margin into 1.7 pF
+     - 60 dB / 45 deg
+     - 68.2 dB / 71.1 deg
+     - ff_hot_30 / ss_passive_bcs
+   * - ``ota_a2_step``, slew
+     - at least 10 V/us
+     - 13.6 V/us
+     - ff_passive_wcs
+   * - ``clockgen_tran``, gaps P1E-P1, P1-P2, P2-P1E
+     - at least 5 ns
+     - 8.2 ns, 8.9 ns, 8.9 ns
+     - ff_hot_30
+   * - ``switch_ron``, SUM reset / CFB to OUT
+     - 3500 Ohm / 1000 Ohm
+     - 2240 Ohm / 763 Ohm
+     - ff_hot_30 / ss_passive_bcs
+   * - ``alpha_ratio``, X parasitic
+     - at most 30 fF
+     - 85.6 fF, missed
+     - ff_passive_wcs
+   * - ``adc_injection``, ``adc_injection_levels``, hold-step slope
+     - at most 0.8 mV/V
+     - 0.062 mV/V, 0.063 mV/V
+     - ss_cold_36
+
+The pixel and divider rows are from runs after the pixel and the divider's
+plate estimates reached their present form. The op-amps' Miller and bias
+capacitors were split afterwards into equal parallel units of the same value
+(within 0.04 %); the other blocks have not changed since their runs.
 
 Bench traps
 -----------
