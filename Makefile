@@ -81,10 +81,10 @@ unit:
 test: unit netlist lvs-netlist rules build/probed_loads.inc
 
 # the channel at typical: held outputs of both ranges
-demo: netlist
+demo: netlist lvs-netlist core
 	signoff sim signoff/hazel_column.toml func --corner tt
 
-signoff: netlist
+signoff: netlist lvs-netlist core build/probed_loads.inc
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

@@ -58,7 +58,7 @@ Two commands do the whole set-up and run on a fresh machine that has the
 tools below:
 
     make demo     # the channel at typical: held outputs of both ranges
-    make test     # the measurement code's unit tests and every netlist
+    make test     # unit tests, every netlist, the drawn core and its own rule check
 
 `make demo` prints the func bench's figures at tt, among them the held
 outputs of the three judged cycles (`out1_v` and `out3_v` at gain 8, `out2_v`
@@ -74,6 +74,8 @@ the run ends SIGNOFF OPEN.
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice | every bench |
 | xschem | leaf-cell netlists, in batch |
+| Magic | the drawn core, from the kit's device generators (`make core`) |
+| KLayout's Python module ($PYTHON_EXE) | reading the core's GDS for the project's own rule check (`make rules`) and the layout plot |
 | tclsh with tcllib | measurement code and its tcltest cases; `make results` |
 | gnuplot | `make plots`, the datasheet's curves (not used by CI) |
 | IHP SG13G2 kit in $PDK_ROOT | models, symbols |
@@ -83,8 +85,9 @@ the run ends SIGNOFF OPEN.
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells, one block a schematic |
+| `layout/` | the core's Magic Tcl script (`core.tcl`, with `arrays.tcl` and `opamps.tcl`), the own rule check and the probed copy's loads |
 | `spice/` | composite, core and channel levels |
 | `benches/` | channel benches; `benches/blocks/` block benches |
 | `measure/` | figures from bench runs (Tcl), with `tests/` |
-| `signoff/` | configuration, the locked limits and the open items (`pending`) |
+| `signoff/` | configurations (`hazel_column`, kind models; `hazel_core`, kind analog), the locked limits and the open items (`pending`) |
 | `doc/` | datasheet, choice of alpha, results, stability sweep, design notes and design review |
