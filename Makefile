@@ -124,7 +124,7 @@ plots:
 	gnuplot -e "run='$(RUN)'; step2=$$step2; step4=$$step4" doc/plots.gp
 
 results:
-	tclsh doc/results.tcl $(RUN)/values.csv "signoff run signoff/hazel_column.toml, $$(date +%F)" > doc/results.rst
+	tclsh doc/results.tcl $(RUN)/values.csv "signoff run signoff/hazel_column.toml, $$(date +%F)" signoff/hazel_column.toml > doc/results.rst
 
 clean:
 	rm -rf build

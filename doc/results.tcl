@@ -1,11 +1,50 @@
 # Writes doc/results.rst from a sign-off run's spec/values.csv: every row's
 # value at each corner, and the worst over its mismatch samples.
-#   tclsh doc/results.tcl build/signoff/hazel_column/spec/values.csv "run name" > doc/results.rst
+#   tclsh doc/results.tcl build/signoff/hazel_column/spec/values.csv "run name" signoff/hazel_column.toml > doc/results.rst
 package require csv
 
-lassign $argv path run
-if {$path eq "" || $run eq ""} {
-    error "usage: results.tcl VALUES.csv RUN-NAME"
+lassign $argv path run config
+if {$path eq "" || $run eq "" || $config eq ""} {
+    error "usage: results.tcl VALUES.csv RUN-NAME CONFIG.toml"
+}
+
+# what each row's bench simulates, from its deck: the channel or core level
+# (the drawn core extracted), the probed copy (leaf schematics with the
+# extracted core's loads) or block schematics
+set text ""
+foreach file [list $config] {
+    set channel [open $file r]
+    set part [read $channel]
+    close $channel
+    append text $part
+    if {[regexp {include = "([^"]+)"} $part -> included]} {
+        set channel [open $included r]
+        append text [read $channel]
+        close $channel
+    }
+}
+set bench_source [dict create]
+foreach {block} [regexp -all -inline {\[\[bench\]\][^\[]*} $text] {
+    if {![regexp {name = "([^"]+)"} $block -> name] || ![regexp {deck = "([^"]+)"} $block -> deck]} {
+        continue
+    }
+    set deck_channel [open $deck r]
+    set deck_text [read $deck_channel]
+    close $deck_channel
+    if {[string match *probed.inc* $deck_text]} {
+        dict set bench_source $name "leaf schematics, extracted loads"
+    } elseif {[string match *spice/channel.spice* $deck_text] || [string match *spice/core.spice* $deck_text]} {
+        dict set bench_source $name "core extracted, neighbours schematic"
+    } else {
+        dict set bench_source $name "schematic"
+    }
+}
+set row_source [dict create]
+foreach {block} [regexp -all -inline {\[\[spec\]\][^\[]*} $text] {
+    if {[regexp {name = "([^"]+)"} $block -> name] && [regexp {figure = "([^".]+)\.} $block -> bench]
+        && [dict exists $bench_source $bench]} {
+        dict set row_source $name [dict get $bench_source $bench]
+    }
 }
 set channel [open $path r]
 set header [csv::split [gets $channel]]
@@ -53,7 +92,12 @@ puts "Results"
 puts "======="
 puts ""
 puts "This file is written by ``doc/results.tcl`` from the values of the"
-puts "sign-off run named below; it is not edited by hand."
+puts "sign-off run named below; it is not edited by hand. The last column"
+puts "says what the row's bench simulates: the channel with the drawn core"
+puts "extracted and its neighbours (pixel, load, bias bank, clock generator,"
+puts "CDS switches) from their schematics, the probed copy of the core built"
+puts "from the leaf schematics with the extracted core's loads, or schematics"
+puts "alone. The model is not built, so no figure comes from it."
 puts ""
 puts "Run: $run."
 puts ""
@@ -83,5 +127,9 @@ foreach row $rows {
     } else {
         puts "     -"
     }
-    puts "     - $sources($row)"
+    if {[dict exists $row_source $row]} {
+        puts "     - [dict get $row_source $row]"
+    } else {
+        puts "     - $sources($row)"
+    }
 }
