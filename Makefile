@@ -119,6 +119,7 @@ injection-levels: netlist
 
 # datasheet plots and the results table, from the last whole sign-off run
 plots:
+	@command -v gnuplot >/dev/null || { echo "make plots: installing gnuplot-nox"; apt-get install -y -qq gnuplot-nox; }
 	step2=$$(sed -n 's/^p2_rise_2 = //p' $(RUN)/settle/tt/run.log); \
 	step4=$$(sed -n 's/^p2_rise_4 = //p' $(RUN)/settle/tt/run.log); \
 	gnuplot -e "run='$(RUN)'; step2=$$step2; step4=$$step4" doc/plots.gp

@@ -14,10 +14,16 @@ the gain capacitor array. Both op-amps are autozeroed every cycle, so the
 output offset is the summing node's charge injection alone. Every device is
 sg13_hv MOS, cap_cmim or rppd.
 
-Figures in this datasheet are from the schematics (with the kit's junction
-areas and estimated wire loads), through ``signoff run
-signoff/hazel_column.toml``; the layout is not drawn yet. ``doc/results.rst``
-holds every row at every corner from that run.
+The core (both op-amps, the SUM reset and both capacitor arrays) is drawn and
+extracted. Figures in this datasheet come from ``signoff run
+signoff/hazel_column.toml``, and each names its source: the channel with the
+core extracted and its neighbours (pixel, column load, bias bank, clock
+generator, CDS switches) from their schematics; the probed copy of the core
+for stability and noise, built from the leaf schematics with the extracted
+core's loads on SUM, OUT1, X and OUT; or block schematics, which carry the
+kit's junction areas and estimated wire loads. ``doc/results.rst`` holds every
+row at every corner from that run. No figure comes from the model, which is
+not built yet.
 
 Pins
 ----
@@ -261,9 +267,10 @@ sim``):
 Characteristics
 ---------------
 
-Worst figures over the corners of the signoff run recorded in
-``doc/results.rst`` (schematic; tt is 3.3 V and 27 C, ss is 3.0 V and ff
-3.6 V, each at -40 C and 105 C; vpix 3.2 V, 3.3 V and 3.4 V).
+Worst figures over the corners of the sign-off run recorded in
+``doc/results.rst`` (tt is 3.3 V and 27 C, ss is 3.0 V and ff 3.6 V, each at
+-40 C and 105 C; vpix 3.2 V, 3.3 V and 3.4 V). The source column is what
+the row's bench simulates, as described above.
 
 .. list-table::
    :header-rows: 1
@@ -272,80 +279,108 @@ Worst figures over the corners of the signoff run recorded in
      - limit
      - worst
      - where
+     - source
    * - gain error, gain 2
      - within ±0.5 %
-     - +0.018 %
-     - ff_cold
+     - -0.046 %
+     - ff_hot
+     - extracted core
    * - gain error, gain 8
      - within ±0.5 %
-     - +0.091 %
+     - +0.038 %
      - ff_cold
+     - extracted core
    * - gain error, 20 mismatch samples, gain 2 / gain 8
      - within ±0.5 %
-     - -0.13 % / -0.17 %
+     - -0.11 % / +0.15 %
      - tt
+     - extracted core
    * - held output error, both ranges, mid-scale
      - 1 % of full scale
-     - 0.48 %
-     - ff_cold
+     - 0.12 %
+     - ss_cold
+     - extracted core
    * - gain-8 settling, 1 V step to 0.1 %
      - 1.5 us
-     - 1.23 us
+     - 0.83 us
      - ss_hot
+     - extracted core
    * - gain-8 settling at 125 C
      - 1.5 us (stretch)
-     - 1.28 us
+     - 0.89 us
      - ss_cold
+     - extracted core
    * - gain-8 INL, 0.5 V to 2.5 V, 17 levels, 3.0 V
      - 0.2 % of full scale
-     - 0.010 %
-     - ss, -40 C
+     - 0.023 %
+     - ss, 105 C
+     - extracted core
    * - input-referred noise, gain 8, 105 C (estimate)
      - 300 uV rms
-     - 208 uV rms
-     - ff_hot
+     - 252 uV rms
+     - ss_hot
+     - schematic, extracted loads
    * - output shift, 3.0 V to 3.6 V, gain 8, fixed column signal
      - 5 mV
-     - 4.75 mV
+     - 1.08 mV
      - tt
+     - extracted core
    * - supply current, 3.3 V, 27 C (VDD and the column current)
      - 150 uA
-     - 94.8 uA
+     - 99.8 uA
      - tt
+     - extracted core
    * - output offset sigma at gain 8, 20 samples
      - 1 mV (stretch)
-     - 1.21 mV, missed
+     - 0.28 mV
      - tt
+     - extracted core
    * - phase margin, A1 / A2 in their reset loops
      - 45 deg
-     - 77 / 87 deg
-     - ss_cold
+     - 76 / 86 deg
+     - ff_hot
+     - schematic, extracted loads
    * - phase margin, composite at gain 8 / gain 2
      - 45 deg
-     - 63 / 52 deg
-     - ss_cold
+     - 61 / 51 deg
+     - ff_hot
+     - schematic, extracted loads
    * - closed-loop peaking, gain 8 / gain 2
      - 1 dB
-     - 0.08 / 0.54 dB
+     - 0.08 / 0.67 dB
      - ff_hot
+     - schematic, extracted loads
+   * - overshoot of a small baseline step, gain 8 / gain 2
+     - 12 %
+     - 0.013 / 0.062 %
+     - ff_cold / ff_hot
+     - extracted core
    * - column difference at the gain-2 full scale, sink saturated
      - 0.6 V, 50 mV above saturation
-     - 0.604 V, 370 mV
-     - ff_hot, ss_cold
+     - 0.626 V, 375 mV
+     - ss_cold
+     - extracted core
    * - pin changes at the window's limits
      - 1 % of full scale
-     - 0.48 %
-     - ff_cold
+     - 0.12 %
+     - ss_cold
+     - extracted core
+   * - 1 + alpha at the stated codes, gain 8 / gain 2
+     - Q 0.667 to 0.75 / 0.82
+     - 5.07 to 5.30 / 3.13 to 3.37
+     - every corner
+     - extracted core
 
 .. figure:: closed_loop.png
 
    Closed-loop response from the column to OUT at tt, both ranges with their
-   stated codes (``stab`` bench, schematic).
+   stated codes (``stab`` bench, leaf schematics with the extracted core's
+   loads).
 
 .. figure:: settling.png
 
    Gain-8 output steps at tt after a 0.5 V and a 2.5 V previous sample, with
-   the real pixel and transfer pulse (``settle`` bench, schematic).
+   the real pixel and transfer pulse (``settle`` bench, core extracted).
 
 Noise is an estimate. ngspice has no periodic noise analysis and its devices
 are silent in transient, so the ``noise`` bench integrates .noise in the
@@ -354,3 +389,112 @@ at the sampling edges) and in the static amplify configuration (for the noise
 held on the ADC capacitor), from 1 kHz, and adds the terms as uncorrelated.
 The pixel term includes the transfer gate's channel noise, which the bench
 needs to hold the floating diffusion in a static state.
+
+Budgets
+-------
+
+The plan's budgets, restated from the terms that the benches print at their
+worst corner in the same run (``gain``, ``settle``, ``noise`` and ``supply``
+benches; channel with the core extracted, noise on the probed copy).
+
+.. list-table:: Gain error at gain 8
+   :header-rows: 1
+
+   * - term
+     - plan
+     - measured
+     - where
+   * - finite loop gain
+     - 0.05 % low
+     - 0.013 % low
+     - ss_hot
+   * - settling residue at the sampling edge
+     - 0.02 % low
+     - 0.001 % high
+     - ss_hot
+   * - ADC gate injection, signal part
+     - 0.08 % high
+     - 0.004 % high
+     - ff_cold
+   * - capacitor ratio, wiring on SUM and the rest
+     - 0.05 % low
+     - 0.044 % high
+     - ff_cold
+   * - mismatch, worst of 20 samples
+     - 0.25 % (3 sigma)
+     - 0.15 %
+     - tt
+   * - total, worst corner and worst sample
+     - 0.45 %
+     - 0.038 % and 0.15 %
+     - ff_cold, tt
+
+.. list-table:: Gain-8 settling of a 1 V step
+   :header-rows: 1
+
+   * - term
+     - plan
+     - measured
+     - where
+   * - column settled to 0.125 mV (0.1 % of the output step over 8)
+     - 0.32 us with the transfer pulse
+     - 0.79 us
+     - ss_hot
+   * - output settled to 1 mV
+     - 1.2 us
+     - 0.83 us
+     - ss_hot
+   * - lowest OUT during the transfer pulse (the TX kick)
+     - above the output floor
+     - 0.34 V
+     - ff_cold
+
+The output follows the column, so the column's own settling sets the
+output's: the loop adds 0.04 us at ss_hot.
+
+.. list-table:: Input-referred noise at gain 8, 105 C (estimate)
+   :header-rows: 1
+
+   * - term
+     - plan
+     - measured at ss_hot
+   * - SUM in reset, frozen at the sampling edge (kT/C on SUM included)
+     - 55 uV and 79 uV
+     - 149 uV
+   * - column in reset (pixel, column load, transfer gate)
+     - 42 uV
+     - 158 uV
+   * - CFB in reset
+     - not budgeted
+     - 13 uV
+   * - amplify phase, held on the ADC capacitor (A1, A2, ADC kT/C)
+     - 58 uV, 26 uV and 9 uV
+     - 127 uV
+   * - total, added as uncorrelated
+     - 130 uV
+     - 252 uV
+
+The column term grew with the pixel that fits a 6 um pitch: its small source
+follower's 1/f noise is integrated from 1 kHz, which correlated double
+sampling would partly cancel in a real readout. In electrons it is about 13
+at the column.
+
+.. list-table:: Output shift between 3.0 V and 3.6 V at gain 8
+   :header-rows: 1
+
+   * - term
+     - plan
+     - measured
+     - where
+   * - held output moved, as run
+     - 2 mV
+     - 1.20 mV
+     - ss_hot
+   * - for a fixed column signal (the row's figure)
+     - 2 mV
+     - 1.08 mV
+     - tt
+
+The SUM reset's charge no longer follows VDD (its gate level and its falling
+edge are set by a bias unit and two diodes), so what remains of the shift is
+mostly the column difference moving by 0.1 % with the sink's bias.

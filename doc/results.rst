@@ -2,9 +2,14 @@ Results
 =======
 
 This file is written by ``doc/results.tcl`` from the values of the
-sign-off run named below; it is not edited by hand.
+sign-off run named below; it is not edited by hand. The last column
+says what the row's bench simulates: the channel with the drawn core
+extracted and its neighbours (pixel, load, bias bank, clock generator,
+CDS switches) from their schematics, the probed copy of the core built
+from the leaf schematics with the extracted core's loads, or schematics
+alone. The model is not built, so no figure comes from it.
 
-Run: signoff run signoff/hazel_column.toml, 2026-12-25.
+Run: signoff run signoff/hazel_column.toml in .ci/run on a clean clone, 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -20,40 +25,40 @@ Run: signoff run signoff/hazel_column.toml, 2026-12-25.
      - netlist
    * - function_typical
      - % of full scale
-     - 0.3648
+     - 0.08675
      -
      -
      -
      -
      -
-     - schematic
+     - core extracted, neighbours schematic
    * - function_corners
      - % of full scale
-     - 0.3648
-     - 0.2917
-     - 0.2646
-     - 0.4792
-     - 0.3572
+     - 0.08675
+     - 0.1224
+     - 0.0845
+     - 0.1105
+     - 0.0909
      -
-     - schematic
+     - core extracted, neighbours schematic
    * - gain2_error
      - %
-     - 0.009688
-     - 0.002873
-     - -0.00308
-     - 0.01839
-     - 0.004456
+     - -0.02865
+     - -0.0328
+     - -0.02755
+     - -0.02936
+     - -0.04618
      -
-     - schematic
+     - core extracted, neighbours schematic
    * - gain8_error
      - %
-     - 0.05091
-     - -0.003498
-     - -0.02047
-     - 0.09085
-     - 0.02806
+     - 0.02598
+     - -0.00658
+     - -0.01783
+     - 0.03843
+     - -0.01066
      -
-     - schematic
+     - core extracted, neighbours schematic
    * - gain2_error_mismatch
      - %
      -
@@ -61,8 +66,8 @@ Run: signoff run signoff/hazel_column.toml, 2026-12-25.
      -
      -
      -
-     - -0.1261 to 0.09433 (20)
-     - schematic
+     - -0.1133 to 0.08979 (20)
+     - core extracted, neighbours schematic
    * - gain8_error_mismatch
      - %
      -
@@ -70,107 +75,107 @@ Run: signoff run signoff/hazel_column.toml, 2026-12-25.
      -
      -
      -
-     - -0.1675 to 0.1488 (20)
-     - schematic
+     - -0.1315 to 0.1468 (20)
+     - core extracted, neighbours schematic
    * - settling_gain8
      - us
-     - 1.014
-     - 1.009
-     - 1.231
-     - 0.8699
-     - 1.051
+     - 0.6236
+     - 0.5758
+     - 0.8273
+     - 0.4787
+     - 0.6817
      -
-     - schematic
+     - core extracted, neighbours schematic
    * - inl_gain8
      - % of full scale
-     - 0.00863 (temp=-40 vdd=3.0), 0.008021 (temp=105 vdd=3.0)
-     - 0.01005 (temp=-40 vdd=3.0), 0.006015 (temp=105 vdd=3.0)
+     - 0.008565 (temp=-40 vdd=3.0), 0.007836 (temp=105 vdd=3.0)
+     - 0.008911 (temp=-40 vdd=3.0), 0.02278 (temp=105 vdd=3.0)
      -
-     - 0.006436 (temp=-40 vdd=3.0), 0.005565 (temp=105 vdd=3.0)
+     - 0.00496 (temp=-40 vdd=3.0), 0.004361 (temp=105 vdd=3.0)
      -
      -
-     - schematic
+     - core extracted, neighbours schematic
    * - noise_gain8
      - uV rms
-     - 204.9 (temp=105)
+     - 239.3 (temp=105)
      -
-     - 207.9 (temp=105)
+     - 251.9 (temp=105)
      -
-     - 208 (temp=105)
+     - 236.8 (temp=105)
      -
-     - schematic
+     - leaf schematics, extracted loads
    * - supply_shift_gain8
      - mV
-     - 4.75
-     - 3.33
-     - 0.2
-     - 2.53
-     - 1.96
+     - 1.08
+     - 0.7
+     - 0.32
+     - 0.47
+     - 0.46
      -
-     - schematic
+     - core extracted, neighbours schematic
    * - supply_current
      - uA
-     - 94.81
+     - 99.83
      -
      -
      -
      -
      -
-     - schematic
+     - core extracted, neighbours schematic
    * - a1_phase_margin
      - deg
-     - 80.41
-     - 85.49
-     - 79.59
-     - 80.43
-     - 76.86
+     - 79.86
+     - 83.82
+     - 79.66
+     - 79.2
+     - 76.34
      -
-     - schematic
+     - leaf schematics, extracted loads
    * - a2_phase_margin
      - deg
-     - 93.79
-     - 101.1
-     - 92.63
-     - 93.47
-     - 86.87
+     - 93.26
+     - 100.5
+     - 92.1
+     - 92.93
+     - 86.38
      -
-     - schematic
+     - leaf schematics, extracted loads
    * - gain8_phase_margin
      - deg
-     - 65.39
-     - 66.44
-     - 65.8
-     - 64.17
-     - 62.68
+     - 63.83
+     - 67.61
+     - 63.95
+     - 63.29
+     - 60.88
      -
-     - schematic
+     - leaf schematics, extracted loads
    * - gain2_phase_margin
      - deg
-     - 56.42
-     - 60.44
-     - 57.11
-     - 54.68
-     - 52.25
+     - 56.21
+     - 61.92
+     - 56.4
+     - 55.25
+     - 51.34
      -
-     - schematic
+     - leaf schematics, extracted loads
    * - gain8_peaking
      - dB
-     - 0.02652
+     - 0.01278
      - 0
-     - 0.009312
-     - 0.05876
-     - 0.07995
+     - 0
+     - 0.04226
+     - 0.07501
      -
-     - schematic
+     - leaf schematics, extracted loads
    * - gain2_peaking
      - dB
-     - 0.2233
-     - 0.03434
-     - 0.178
-     - 0.3223
-     - 0.5421
+     - 0.2995
+     - 0.05966
+     - 0.2531
+     - 0.4032
+     - 0.6668
      -
-     - schematic
+     - leaf schematics, extracted loads
    * - offset_sigma_gain8
      - mV
      -
@@ -179,104 +184,131 @@ Run: signoff run signoff/hazel_column.toml, 2026-12-25.
      -
      -
      -
-     - schematic
+     - core extracted, neighbours schematic
    * - settling_gain8_125c
      - us
-     - 1.192 (temp=125)
-     - 1.283 (temp=125)
-     - 1.283 (temp=125)
-     - 1.095 (temp=125)
-     - 1.095 (temp=125)
+     - 0.8119 (temp=125)
+     - 0.8894 (temp=125)
+     - 0.8894 (temp=125)
+     - 0.7346 (temp=125)
+     - 0.7346 (temp=125)
      -
-     - schematic
+     - core extracted, neighbours schematic
+   * - step_overshoot_gain8
+     - %
+     - 0.003299
+     - 0.005499
+     - 0
+     - 0.0131
+     - 0
+     -
+     - core extracted, neighbours schematic
+   * - step_overshoot_gain2
+     - %
+     - 0.009841
+     - 0.009855
+     - 0.003277
+     - 0.009801
+     - 0.0618
+     -
+     - core extracted, neighbours schematic
    * - pin_change_window
      - % of full scale
-     - 0.3679
-     - 0.2983
-     - 0.2869
-     - 0.4838
-     - 0.3638
+     - 0.08925
+     - 0.1239
+     - 0.0865
+     - 0.1119
+     - 0.0919
      -
-     - schematic
+     - core extracted, neighbours schematic
    * - column_fullscale_gain2
      - V
-     - 0.6065
-     - 0.6054
-     - 0.6067
-     - 0.6039
-     - 0.607
+     - 0.6273
+     - 0.6258
+     - 0.6276
+     - 0.6261
+     - 0.6282
      -
-     - schematic
+     - core extracted, neighbours schematic
    * - stab_op_sum
      - mV
-     - 0.008064
-     - 0.005134
-     - 0.005113
-     - 0.01082
-     - 0.01146
+     - 0.01226
+     - 0.009132
+     - 0.008914
+     - 0.01732
+     - 0.00386
      -
-     - schematic
+     - leaf schematics, extracted loads
    * - stab_op_outputs
      - mV
-     - 8.855
-     - 6.684
-     - 4.789
-     - 13.73
-     - 19.74
+     - 3.136
+     - 3.447
+     - 2.53
+     - 4.439
+     - 6.132
      -
-     - schematic
+     - leaf schematics, extracted loads
    * - stab_op_divider
      - mV
-     - 2.344
-     - 1.669
-     - 0.7414
-     - 4.976
-     - 4.041
+     - 1.842
+     - 1.029
+     - 0.3756
+     - 4.224
+     - 3.553
      -
-     - schematic
+     - leaf schematics, extracted loads
    * - noise_op_sum
      - mV
-     - 0.004045 (temp=105)
+     - 0.008844 (temp=105)
      -
-     - 0.005113 (temp=105)
+     - 0.008914 (temp=105)
      -
-     - 0.01146 (temp=105)
+     - 0.00386 (temp=105)
      -
-     - schematic
+     - leaf schematics, extracted loads
    * - column_sink_saturated_gain2
      - mV
-     - 561.8
-     - 369.9
-     - 463.5
-     - 721.1
-     - 782.2
+     - 583
+     - 375.3
+     - 416.4
+     - 766.7
+     - 807.1
      -
-     - schematic
+     - core extracted, neighbours schematic
    * - pixel_column_swing
      - V
-     - 0.7948
-     - 0.7865
-     - 0.7763
-     - 0.8117
-     - 0.8014
+     - 0.8547
+     - 0.8437
+     - 0.8315
+     - 0.8761
+     - 0.8617
      -
      - schematic
    * - pixel_sink_margin
      - mV
-     - 380.6
-     - 182.5
-     - 305.4
-     - 481.6
-     - 602.4
+     - 370.9
+     - 169.1
+     - 231.7
+     - 528.4
+     - 592.6
      -
      - schematic
    * - pixel_tx_kick
      - mV
-     - 11.15
-     - 10.6
-     - 10.93
-     - 6.377
-     - 11.31
+     - 40.14
+     - 36.54
+     - 33.19
+     - 46.3
+     - 43.26
+     -
+     - schematic
+   * - pixel_conversion_gain
+     - uV per electron
+     - 22.69
+     - 21.19
+     - 21.15
+     - 24.46
+     - 24.41
      -
      - schematic
    * - bias_pmos_unit
@@ -299,9 +331,9 @@ Run: signoff run signoff/hazel_column.toml, 2026-12-25.
      - schematic
    * - a1_reset_margin_block
      - deg
-     - 73.13
-     - 77.31
-     - 75.55
+     - 73.12
+     - 77.3
+     - 75.54
      - 69.4
      - 69.43
      -
@@ -362,11 +394,11 @@ Run: signoff run signoff/hazel_column.toml, 2026-12-25.
      - schematic
    * - reset_switch_resistance
      - Ohm
-     - 1023
-     - 950.9
-     - 1787
-     - 641.8
-     - 1120
+     - 1446
+     - 935.8
+     - 1863
+     - 1106
+     - 2230
      -
      - schematic
    * - feedback_switch_resistance
@@ -380,11 +412,11 @@ Run: signoff run signoff/hazel_column.toml, 2026-12-25.
      - schematic
    * - divider_x_parasitic
      - fF
-     - 21.83
-     - 21.68
-     - 21.81
-     - 21.93
-     - 22.75
+     - 79.68
+     - 85.34
+     - 85.48
+     - 73.97
+     - 74.95
      -
      - schematic
    * - adc_injection_slope
@@ -394,5 +426,32 @@ Run: signoff run signoff/hazel_column.toml, 2026-12-25.
      - 0.0209
      - 0.0667
      - 0.04465
+     -
+     - schematic
+   * - divider_ratio_gain8
+     - 
+     - 5.175
+     - 5.073
+     - 5.077
+     - 5.295
+     - 5.299
+     -
+     - core extracted, neighbours schematic
+   * - divider_ratio_gain2
+     - 
+     - 3.236
+     - 3.129
+     - 3.133
+     - 3.362
+     - 3.367
+     -
+     - core extracted, neighbours schematic
+   * - adc_injection_slope_levels
+     - mV/V
+     - 0.04473
+     - 0.04104
+     - 0.02117
+     - 0.07169
+     - 0.04295
      -
      - schematic

@@ -22,33 +22,45 @@ at each gain. Every device is sg13_hv MOS, cap_cmim or rppd, on one 3.0 to
 ## Results
 
 Worst figure over the corners (tt; ss and ff at -40 C and 105 C with the
-supply at its own end) of the last whole `signoff run signoff/hazel_column.toml`,
-from the schematics with the kit's junction areas and estimated wire loads.
-No layout is drawn yet, so no figure comes from an extracted layout, and the
-model is not built. `doc/results.rst` has every row at every corner.
+supply at its own end) of the last whole `signoff run` of both
+configurations, made by `.ci/run` on a clean clone. The core (A1, A2, the SUM
+reset and both capacitor arrays) is drawn: 432 um by 127 um, 54,876 um2,
+clean in DRC and LVS. The source column says what each figure was simulated
+on: the channel with the core extracted and its neighbours (pixel, load, bias
+bank, clock generator, CDS switches) from their schematics ("extracted
+core"); the probed copy of the core built from the leaf schematics with the
+extracted core's loads on SUM, OUT1, X and OUT ("schematic, extracted
+loads"); or schematics alone. The model is not built, so no figure comes
+from it. `doc/results.rst` has every row at every corner.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| held output error, typical (function_typical) | at most 1 % of full scale | 0.36 % | tt |
-| held output error, every corner (function_corners) | at most 1 % of full scale | 0.48 % | ff_cold |
-| gain error, gain 2 | within ±0.5 % | +0.018 % | ff_cold |
-| gain error, gain 8 | within ±0.5 % | +0.091 % | ff_cold |
-| gain error over 20 mismatch samples, gain 2 / gain 8 | within ±0.5 % | -0.13 % / -0.17 % | tt |
-| gain-8 settling of a 1 V step to 0.1 % | at most 1.5 us | 1.23 us | ss_hot |
-| gain-8 INL, 17 levels, 3.0 V | at most 0.2 % of full scale | 0.010 % | ss, -40 C |
-| input-referred noise at gain 8, 105 C (estimate) | at most 300 uV rms | 208 uV | ff_hot |
-| output shift, 3.0 V to 3.6 V, gain 8 | at most 5 mV | 4.75 mV | tt |
-| supply current at 3.3 V, 27 C | at most 150 uA | 94.8 uA | tt |
-| phase margin: A1 reset loop / A2 reset loop | at least 45 deg | 77 / 87 deg | ss_cold |
-| phase margin: composite at gain 8 / gain 2 | at least 45 deg | 63 / 52 deg | ss_cold |
-| closed-loop peaking at gain 8 / gain 2 | at most 1 dB | 0.08 / 0.54 dB | ff_hot |
-| offset sigma at gain 8, 20 samples (stretch) | at most 1 mV | 1.21 mV, missed | tt |
-| gain-8 settling at 125 C (stretch) | at most 1.5 us | 1.28 us | ss_cold |
-| model agreement and 256-step ramp INL | | not built | |
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| held output error, typical (function_typical) | at most 1 % of full scale | 0.087 % | tt | extracted core |
+| held output error, every corner (function_corners) | at most 1 % of full scale | 0.12 % | ss_cold | extracted core |
+| gain error, gain 2 | within ±0.5 % | -0.046 % | ff_hot | extracted core |
+| gain error, gain 8 | within ±0.5 % | +0.038 % | ff_cold | extracted core |
+| gain error over 20 mismatch samples, gain 2 / gain 8 | within ±0.5 % | -0.11 % / +0.15 % | tt | extracted core |
+| gain-8 gain error, core configuration (core_gain8_error; open while the neighbours have no layout) | within ±0.5 % | +0.038 % | ff_cold | extracted core |
+| gain-8 settling of a 1 V step to 0.1 % | at most 1.5 us | 0.83 us | ss_hot | extracted core |
+| gain-8 INL, 17 levels, 3.0 V | at most 0.2 % of full scale | 0.023 % | ss, 105 C | extracted core |
+| input-referred noise at gain 8, 105 C (estimate) | at most 300 uV rms | 252 uV | ss_hot | schematic, extracted loads |
+| output shift, 3.0 V to 3.6 V, gain 8 | at most 5 mV | 1.08 mV | tt | extracted core |
+| supply current at 3.3 V, 27 C | at most 150 uA | 99.8 uA | tt | extracted core |
+| phase margin: A1 reset loop / A2 reset loop | at least 45 deg | 76 / 86 deg | ff_hot | schematic, extracted loads |
+| phase margin: composite at gain 8 / gain 2 | at least 45 deg | 61 / 51 deg | ff_hot | schematic, extracted loads |
+| closed-loop peaking at gain 8 / gain 2 | at most 1 dB | 0.08 / 0.67 dB | ff_hot | schematic, extracted loads |
+| small-step overshoot at gain 8 / gain 2 | at most 12 % | 0.013 / 0.062 % | ff_cold / ff_hot | extracted core |
+| offset sigma at gain 8, 20 samples (stretch) | at most 1 mV | 0.28 mV | tt | extracted core |
+| gain-8 settling at 125 C (stretch) | at most 1.5 us | 0.89 us | ss_cold | extracted core |
+| divider X parasitic (the plan's budget) | at most 30 fF | 85 fF, missed | ss_hot | schematic |
+| model agreement and 256-step ramp INL | | not built | | |
 
-Every figure is from the schematic. The 20-sample rows use the kit's
-mismatch models with fixed seeds. Noise is an estimate from .noise in each
-phase's static configuration with the sampled terms added.
+Every figure is from a transistor simulation. The 20-sample rows use the
+kit's mismatch models with fixed seeds. Noise is an estimate from .noise in
+each phase's static configuration with the sampled terms added. The divider's
+parasitic on X cannot hold the plan's 30 fF on the drawn array (77 fF to
+132 fF on the extracted core, mostly the off groups' own bottom plates), and
+the alpha codes are restated from the extracted ratio (`doc/alpha.rst`).
 
 Open items, with their reasons, are in `signoff/pending`; CI prints it.
 
