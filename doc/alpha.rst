@@ -53,8 +53,11 @@ Every figure below is from the schematic at tt (3.3 V, 27 C), through
      - 4.28 / 2.30 / 1.32
      - ``alpha_ratio``, X parasitic and a 10 fF stand-in for A2's gate included
 
-Codes
------
+Codes on the schematic
+----------------------
+
+These were the stated codes until the core was drawn. The divider's
+extracted parasitic (below) replaced them.
 
 .. list-table::
    :header-rows: 1
@@ -78,16 +81,6 @@ Codes
 Code 0 at gain 2 would give Q = 0.55, so code 1 is the nearer to flat. The
 divider's 22 fF on X adds about 0.3 to every code's ratio; it is already in
 the real ratios above.
-
-Check on the whole channel
---------------------------
-
-The ``stab`` bench closes the loop with the real switches, clock generator
-and bias bank at tt (schematic). At gain 8 with code 3 the composite loop has
-65 degrees of phase margin and 0.03 dB of closed-loop peaking; at gain 2 with
-code 1 it has 56 degrees and 0.22 dB, close to the 0.16 dB that Q = 0.785
-gives. The transient step of the same bench is the cross-check on the
-peaking. Every corner's figures are in the datasheet.
 
 Extracted divider
 -----------------
@@ -261,5 +254,28 @@ Q = 1.0, which the formula turns into 1.25 dB of closed-loop peaking, and
 code 3 at gain 8 gives 0.38 dB. At code 0, more than half of the capacitance
 from X to ground is parasitic, so its ratio moves with the layout of the array.
 The extracted op-amps and the extracted SUM node can also move w1, w2 and N,
-and the ``stab`` bench is the check on the whole loop for whichever codes are
-set.
+and the ``stab`` bench is the check on the whole loop.
+
+Stated codes
+------------
+
+The stated codes are 2 (0010) at gain 8 and 0 (0000) at gain 2, and the
+channel's benches run with them. The rows ``divider_ratio_gain8`` and
+``divider_ratio_gain2`` hold their extracted 1 + alpha in the band of Q 0.667
+to 0.75 at gain 8 and 0.667 to 0.82 at gain 2 at every corner. Gain 2 would be
+flat at 1 + alpha = 2.97, below the 3.24 that code 0 reaches, so code 0 is the
+nearest and not exactly flat.
+
+Check on the whole channel
+--------------------------
+
+The ``stab`` bench closes the loop with the real switches, clock generator
+and bias bank, on the probed copy of the core with the extracted core's loads
+and the divider's plate estimates. At tt, gain 8 with code 2 has 64 degrees of
+phase margin and 0.01 dB of closed-loop peaking, and gain 2 with code 0 has
+56 degrees and 0.30 dB; the worst corner is ff_hot, with 61 and 51 degrees and
+0.08 dB and 0.67 dB. With the previous codes the same bench read 1.62 dB of
+gain-2 peaking at tt and 2.4 dB at ff_hot. The ``step`` bench on the unprobed
+channel with the extracted core is the transient cross-check; its small
+baseline step overshoots by 0.06 % at most. Every corner's figures are in
+``doc/results.rst``.

@@ -477,7 +477,7 @@ output's: the loop adds 0.04 us at ss_hot.
 The column term grew with the pixel that fits a 6 um pitch: its small source
 follower's 1/f noise is integrated from 1 kHz, which correlated double
 sampling would partly cancel in a real readout. At the pixel's conversion
-gain at the column (17 to 21 uV per electron) the total is 12 to 15
+gain at the column (17 to 21 uV per electron) the total is 11 to 15
 electrons.
 
 .. list-table:: Output shift between 3.0 V and 3.6 V at gain 8

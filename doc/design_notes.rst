@@ -147,8 +147,10 @@ Attempt 4, a starved falling edge
    held offset: 2.0u gave +4.0 mV at tt and +7.3 mV at ss_cold, 2.6u gave
    -4.0 mV and -0.2 mV, and 2.3u is kept. The switch is 4u/0.45u, because
    its overdrive is now about 1 V, and measures 2.23 kOhm at worst
-   (``switch_ron``, ff_hot). The supply bench with this cell and the new
-   pixel gives 0.24 mV at tt and 0.76 mV at worst (ff_cold).
+   (``switch_ron``, ff_hot). In the last whole sign-off run, with the new
+   pixel and the core extracted, the shift is 1.08 mV at worst (tt) and
+   0.32 mV to 0.70 mV at the other corners, the dark offset at gain 8 is
+   1.6 mV to 2.4 mV, and its sigma over 20 mismatch samples is 0.28 mV.
 
 Corner crossings
 ----------------
