@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
@@ -41,19 +42,18 @@ lvs-netlist: build/lvs/core.spice
 
 # the two capacitor arrays alone, as build/gds/gain_array.gds and alpha_array.gds
 arrays:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/arrays_only.tcl < /dev/null
+	CELLS="gain_array alpha_array" $(MAGIC) layout/draw.tcl < /dev/null
 
 # op-amps A1 and A2 and the SUM reset cell, as build/gds/ota_a1.gds, ota_a2.gds and sum_reset.gds
 opamps:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/opamps_only.tcl < /dev/null
+	CELLS="sum_reset ota_a2 ota_a1" $(MAGIC) layout/draw.tcl < /dev/null
 
 # the drawn core, build/gds/core.gds, from the kit's device generators
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 build/gds/core.gds: $(LAYOUT_SCRIPTS)
 	@mkdir -p $(@D)
-	$(MAGIC) layout/core_only.tcl < /dev/null > build/gds/core.log 2>&1 || { tail -20 build/gds/core.log; exit 1; }
+	CELLS=core $(MAGIC) layout/draw.tcl < /dev/null > build/gds/core.log 2>&1 || { tail -20 build/gds/core.log; exit 1; }
 	@test -s $@ || { echo "no $@ written"; exit 1; }
 
 core: build/gds/core.gds

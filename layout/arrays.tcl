@@ -1,26 +1,6 @@
-namespace eval arrays {}
-
-proc arrays::um {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc arrays::rect {layer x1 y1 x2 y2} {
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    paint $layer
-}
-
-# rectangle around a centre
-proc arrays::patch {layer xc yc width height} {
-    rect $layer [expr {$xc - $width / 2.0}] [expr {$yc - $height / 2.0}] \
-        [expr {$xc + $width / 2.0}] [expr {$yc + $height / 2.0}]
-}
-
-proc arrays::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
+source [file join [file dirname [info script]] paint.tcl]
+namespace eval arrays {
+    namespace import -force ::paint::*
 }
 
 proc arrays::via_stack {top xc yc size} {
@@ -206,16 +186,6 @@ proc draw_gain_array {} {
         arrays::pin $net metal5 [expr {$x - $trunk / 2.0}] $bottom [expr {$x + $trunk / 2.0}] [expr {$bottom + 1.0}]
     }
     arrays::pin VSS metal6 [expr {-$ring_line - $ring / 2.0}] [expr {-$ring / 2.0}] [expr {-$ring_line + $ring / 2.0}] [expr {$ring / 2.0}]
-}
-
-# pads and cuts from one metal up to another (1 to 5)
-proc arrays::contact {low high xc yc} {
-    for {set level $low} {$level <= $high} {incr level} {
-        patch metal$level $xc $yc 0.4 0.4
-        if {$level < $high} {
-            patch via$level $xc $yc 0.26 0.26
-        }
-    }
 }
 
 # a kit MOS with its lower left corner at (x, y); returns the centres of its

@@ -1,23 +1,10 @@
 source [file join [file dirname [info script]] arrays.tcl]
 source [file join [file dirname [info script]] opamps.tcl]
+source [file join [file dirname [info script]] paint.tcl]
 
 namespace eval core {
+    namespace import -force ::paint::*
     variable origin [dict create]
-}
-
-proc core::um {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc core::rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]]um [um [expr {min($y1, $y2)}]]um \
-        [um [expr {max($x1, $x2)}]]um [um [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc core::patch {layer xc yc size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
 }
 
 # straight wire of a given width along x or y
@@ -35,9 +22,11 @@ proc core::run {layer x1 y1 x2 y2 {width 0.4}} {
 # pads and cuts from one metal up to another; TopMetal1 and TopMetal2 are 6 and 7
 proc core::stack {low high xc yc} {
     for {set level $low} {$level <= $high} {incr level} {
-        patch metal$level $xc $yc [expr {$level >= 5 && $high >= 6 ? 2.2 : 0.4}]
+        set pad [expr {$level >= 5 && $high >= 6 ? 2.2 : 0.4}]
+        patch metal$level $xc $yc $pad $pad
         if {$level < $high} {
-            patch via$level $xc $yc [dict get {1 0.26 2 0.26 3 0.26 4 0.26 5 1.0 6 1.9} $level]
+            set cut [dict get {1 0.26 2 0.26 3 0.26 4 0.26 5 1.0 6 1.9} $level]
+            patch via$level $xc $yc $cut $cut
         }
     }
 }
@@ -180,7 +169,7 @@ proc draw_core {} {
     # gain array ports at its south edge
     foreach net {COL CFB SW2} {
         lassign [core::at gain_array $net] x y
-        core::patch metal5 $x $y 0.5
+        core::patch metal5 $x $y 0.5 0.5
         core::label_on $net metal5 $x $y
     }
 

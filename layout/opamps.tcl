@@ -1,42 +1,11 @@
+source [file join [file dirname [info script]] paint.tcl]
 namespace eval opamps {
+    namespace import -force ::paint::*
     variable row {}
     variable lanes {}
     variable reach {}
     variable wires {}
     variable cursor 0.0
-}
-
-proc opamps::um {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc opamps::rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]]um [um [expr {min($y1, $y2)}]]um \
-        [um [expr {max($x1, $x2)}]]um [um [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc opamps::patch {layer xc yc width height} {
-    rect $layer [expr {$xc - $width / 2.0}] [expr {$yc - $height / 2.0}] \
-        [expr {$xc + $width / 2.0}] [expr {$yc + $height / 2.0}]
-}
-
-proc opamps::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-# pads and cuts from one metal up to another (1 to 5)
-proc opamps::contact {low high xc yc} {
-    for {set level $low} {$level <= $high} {incr level} {
-        patch metal$level $xc $yc 0.4 0.4
-        if {$level < $high} {
-            patch via$level $xc $yc 0.26 0.26
-        }
-    }
 }
 
 # Metal2 to Metal4 wires are kept for a spacing check between nets, because

@@ -126,20 +126,11 @@ proc figures::supply {raw low high vlow vhigh gain} {
 # the band has no settling time; the phase's length stands for it as a lower
 # bound, and the residue says by how much it missed.
 proc figures::settle {raw table steps band} {
-    set result [dict create]
-    set worst {}
+    set result [settle_steps $raw $table $steps $band final settle settle8_us settle_residue_mv]
     set lowest {}
-    set residues {}
     foreach step $steps {
-        lassign [window_settle $table [dict get $raw p2_rise_$step] [dict get $raw p2_fall_$step] \
-                     [dict get $raw final_$step] $band] time residue
-        dict set result settle${step}_us $time
-        lappend worst $time
-        lappend residues [expr {1e3 * $residue}]
         lappend lowest [dict get $raw out_tx_min_$step]
     }
-    dict set result settle8_us [measure::worst $worst]
-    dict set result settle_residue_mv [measure::worst $residues magnitude]
     dict set result out_tx_min_v [expr {-[measure::worst [lmap v $lowest {expr {-$v}}]]}]
     return $result
 }
@@ -147,18 +138,24 @@ proc figures::settle {raw table steps band} {
 # the column's own settling in the same window, against its final value from
 # the same long amplify phase; band is the output's band over the gain
 proc figures::column_settle {raw table steps band} {
+    settle_steps $raw $table $steps $band col_final col_settle col_settle_us col_residue_mv
+}
+
+# each step's settling time and residue against its own final value, and the
+# worst of them under the given names
+proc figures::settle_steps {raw table steps band final prefix worst_name residue_name} {
     set result [dict create]
     set worst {}
     set residues {}
     foreach step $steps {
         lassign [window_settle $table [dict get $raw p2_rise_$step] [dict get $raw p2_fall_$step] \
-                     [dict get $raw col_final_$step] $band] time residue
-        dict set result col_settle${step}_us $time
+                     [dict get $raw ${final}_$step] $band] time residue
+        dict set result ${prefix}${step}_us $time
         lappend worst $time
         lappend residues [expr {1e3 * $residue}]
     }
-    dict set result col_settle_us [measure::worst $worst]
-    dict set result col_residue_mv [measure::worst $residues magnitude]
+    dict set result $worst_name [measure::worst $worst]
+    dict set result $residue_name [measure::worst $residues magnitude]
     return $result
 }
 

@@ -1,15 +1,15 @@
 # magic leaves with status 0 on an uncaught error, so every failure exits 1
-if {[catch {source [file join [file dirname [info script]] opamps.tcl]} message]} {
-    puts stderr "opamps.tcl: $message"
+if {[catch {source [file join [file dirname [info script]] core.tcl]} message]} {
+    puts stderr "core.tcl: $message"
+    exit 1
+}
+if {![info exists env(CELLS)] || $env(CELLS) eq ""} {
+    puts stderr "draw.tcl: CELLS names no cell"
     exit 1
 }
 file mkdir build/gds
 
-set cells {sum_reset ota_a2 ota_a1}
-if {[info exists env(OPAMPS)] && $env(OPAMPS) ne ""} {
-    set cells $env(OPAMPS)
-}
-foreach cell $cells {
+foreach cell $env(CELLS) {
     if {[catch {
         draw_$cell
         load $cell
