@@ -97,7 +97,7 @@ the run ends SIGNOFF OPEN.
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells, one block a schematic |
-| `layout/` | the core's Magic Tcl script (`core.tcl`, with `arrays.tcl` and `opamps.tcl`), the own rule check and the probed copy's loads |
+| `layout/` | the core's Magic Tcl scripts (`core.tcl` with `arrays.tcl`, `opamps.tcl` and `paint.tcl`, run by `draw.tcl`), the own rule check and the probed copy's loads |
 | `spice/` | composite, core and channel levels |
 | `benches/` | channel benches; `benches/blocks/` block benches |
 | `measure/` | figures from bench runs (Tcl), with `tests/` |
