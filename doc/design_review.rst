@@ -241,11 +241,16 @@ this release.
        vpix 3.4 V, ff, -40 C with the MIM low and 5 fF on the photodiode,
        and 64 mV to 79 mV with 2 fF or less.
      - medium
-     - The benches state the photodiode model and its capacitance in
-       ``benches/channel.inc`` and ``pixel_headroom``, and the kick is held
-       at every corner, the ff corners at vpix 3.4 V with the MIM at its
-       low end.
-     - Row ``pixel_tx_kick`` at every corner.
+     - The photodiode is a bench model and each bench states its
+       capacitance beside it: 10 fF held at its level in
+       ``pixel_headroom``, and 2 fF with a rest current to FD in the channel
+       benches. The kick row is judged on ``pixel_headroom`` at every
+       corner, the ff corners at vpix 3.4 V with the MIM 10 % low (46.3 mV
+       at ff_cold). In the channel benches OUT's lowest point during the
+       transfer pulse is 0.34 V at worst (ff_cold), above the output's
+       floor. No row holds that figure yet.
+     - Row ``pixel_tx_kick`` at every corner; ``settle`` prints
+       ``out_tx_min_v`` at every corner.
    * - RV-12
      - The step rows' 12 % was described as the overshoot at 1 dB of
        peaking; it is the overshoot at about 0.65 dB (1 dB is 14.6 %). A
