@@ -22,24 +22,9 @@ vpd pds 0 {vpix-1.1}
 rpd pds pd 100k noisy=0
 cpd pd 0 10f
 
+.include step_stimulus.inc
+
 .control
-let vob0 = 0.5
-let steps = vector(16)
-let k = 0
-while k < 2
-  let tup = tstart + (k+1)*period + thigh + 0.3u
-  let tdown = tstart + (k+2)*period - 10n
-  let steps[8*k] = tup
-  let steps[8*k+1] = vob0
-  let steps[8*k+2] = tup + 5n
-  let steps[8*k+3] = vob0 + 10m
-  let steps[8*k+4] = tdown
-  let steps[8*k+5] = vob0 + 10m
-  let steps[8*k+6] = tdown + 5n
-  let steps[8*k+7] = vob0
-  let k = k + 1
-end
-alter @vbase[pwl] = steps
 let tstop = tstart+3*period
 tran 2n $&tstop uic
 
@@ -50,27 +35,11 @@ meas tran vob_tran find v(vob) at=$&tdark
 meas tran out1_tran find v(xdut.xcore.xamp.out1) at=$&tdark
 meas tran x_tran find v(xdut.xcore.xamp.x) at=$&tdark
 meas tran out_tran find v(out) at=$&tdark
+.endc
 
-* small steps of the baseline in the amplify phase, gain 8 in cycle 1 and
-* gain 2 in cycle 2: OUT follows with the noise gain through the same loop,
-* from a source that nothing loads but A1's gate
-let k = 1
-while k < 3
-  let tstep = tstart + k*period + thigh + 0.3u
-  let tfinal = tstart + (k+1)*period - 20n
-  meas tran before find v(out) at=$&tstep
-  meas tran final find v(out) at=$&tfinal
-  meas tran peak max v(out) from=$&tstep to=$&tfinal
-  meas tran vobbefore find v(vob) at=$&tstep
-  meas tran vobafter find v(vob) at=$&tfinal
-  echo "baseline_before_$&k = $&vobbefore"
-  echo "baseline_after_$&k = $&vobafter"
-  echo "step_before_$&k = $&before"
-  echo "step_final_$&k = $&final"
-  echo "step_peak_$&k = $&peak"
-  let k = k + 1
-end
+.include step_readout.inc
 
+.control
 * reset phase: A1 loop (plots ac1, ac2) and A2 loop (ac3, ac4)
 alter vmclkn dc = 1
 alter vrange dc = 1

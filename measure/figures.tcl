@@ -190,6 +190,26 @@ proc figures::margin {table} {
     measure::phase_margin [measure::column $table 0] [measure::column $table 1] [measure::column $table 3]
 }
 
+# the baseline steps of step_stimulus.inc: gain 8 in cycle 1, gain 2 in cycle 2
+proc figures::step_names {} {
+    set names {}
+    foreach step {1 2} {
+        lappend names step_before_$step step_final_$step step_peak_$step baseline_before_$step baseline_after_$step
+    }
+    return $names
+}
+
+proc figures::steps {raw} {
+    set result [dict create]
+    foreach {name step} {g8 1 g2 2} {
+        dict set result ${name}_overshoot_pct [overshoot_pct [dict get $raw step_before_$step] \
+                                     [dict get $raw step_final_$step] [dict get $raw step_peak_$step]]
+        dict set result ${name}_noise_gain [step_gain [dict get $raw baseline_before_$step] \
+                                     [dict get $raw baseline_after_$step] [dict get $raw step_before_$step] [dict get $raw step_final_$step]]
+    }
+    return $result
+}
+
 proc figures::overshoot_pct {before final peak} {
     if {$final == $before} {
         error "the step moved nothing"

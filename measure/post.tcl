@@ -70,11 +70,8 @@ switch -- $bench {
         foreach suffix {8 2} {
             lappend names sum_op$suffix out1_op$suffix x_op$suffix out_op$suffix
         }
-        foreach step {1 2} {
-            lappend names step_before_$step step_final_$step step_peak_$step baseline_before_$step baseline_after_$step
-        }
-        set raw [measure::read_log $log $names]
-        set result [dict create]
+        set raw [measure::read_log $log [concat $names [figures::step_names]]]
+        set result [figures::steps $raw]
         foreach {figure file} {a1_pm_deg loop_a1 a2_pm_deg loop_a2 g8_pm_deg loop_g8 g2_pm_deg loop_g2} {
             dict set result $figure [figures::margin [measure::read_table [run_file $file.txt] 4]]
         }
@@ -84,28 +81,10 @@ switch -- $bench {
             set table [measure::read_table [run_file $file.txt] 4]
             dict set result $figure [measure::peaking_db [measure::column $table 0] [measure::column $table 1] 1e5]
         }
-        foreach {name step} {g8 1 g2 2} {
-            dict set result ${name}_overshoot_pct [figures::overshoot_pct [dict get $raw step_before_$step] \
-                                         [dict get $raw step_final_$step] [dict get $raw step_peak_$step]]
-            dict set result ${name}_noise_gain [figures::step_gain [dict get $raw baseline_before_$step] \
-                                         [dict get $raw baseline_after_$step] [dict get $raw step_before_$step] [dict get $raw step_final_$step]]
-        }
         emit [dict merge $result [figures::op_deviations $raw {8 2}]]
     }
     step {
-        set names {}
-        foreach step {1 2} {
-            lappend names step_before_$step step_final_$step step_peak_$step baseline_before_$step baseline_after_$step
-        }
-        set raw [measure::read_log $log $names]
-        set result [dict create]
-        foreach {name step} {g8 1 g2 2} {
-            dict set result ${name}_overshoot_pct [figures::overshoot_pct [dict get $raw step_before_$step] \
-                                         [dict get $raw step_final_$step] [dict get $raw step_peak_$step]]
-            dict set result ${name}_noise_gain [figures::step_gain [dict get $raw baseline_before_$step] \
-                                         [dict get $raw baseline_after_$step] [dict get $raw step_before_$step] [dict get $raw step_final_$step]]
-        }
-        emit $result
+        emit [figures::steps [measure::read_log $log [figures::step_names]]]
     }
     noise {
         set raw [measure::read_log $log {sum_tran vob_tran out1_tran x_tran out_tran sum_op out1_op x_op out_op}]
