@@ -458,3 +458,83 @@ Stability at full-scale output
    gain 8 and 57 deg at gain 2, with 0 dB and 0.26 dB of peaking; at ff_cold
    they are 63 deg and 56 deg, with 0.04 dB and 0.41 dB (probed copy with the
    extracted loads, through ``signoff sim``).
+
+Divider groups selected on X
+----------------------------
+
+The drawn divider shorts an off group's bottom plate to X, so every off
+group's Metal5 plate hangs on X (design review RV-10). Three schematic
+attempts selected each binary group on its X side instead. Each group's top
+plates were joined on a node of their own (TOP1 to TOP8) and switched to X by
+an NMOS driven by the code bit, with the drain (the shared inner diffusion)
+on X, and every group's bottom plate was tied to VSS. The ground and short
+switches and the code inverters were removed, while C_alpha1, the fixed pair
+and the reset switch stayed, with the reset dummy in the first two attempts.
+The top plates' loads came from a
+Magic extraction of a scratch 5 by 5 block of half-units at the array's
+pitch with the bottom plates grounded. It gave 1.37 fF a half-unit from the
+top plate to its own bottom plate and the substrate with a TopMetal2 strip
+over each column, and 1.19 fF with a TopMetal1 strip, in line with the
+0.76 fF and 0.53 fF a unit found on the drawn array. Each group's track out
+of the array was estimated at 2 fF a column plus 1.5 fF of bus, and the
+couplings at 0.16 fF for each pair of neighbouring units of two nets and
+0.2 fF from each top node to X and to OUT2. The switches' on-resistance came
+from a scratch ngspice deck of one 1u/0.45u switch (two fingers) with its
+gate at VDD: 2.25 kOhm at ss_cold and 4.14 kOhm at ss_hot with X at 1.1 V.
+Each attempt was measured with ``signoff sim signoff/hazel_column.toml
+alpha_ratio --corner CORNER`` on the schematic.
+
+Attempt 1, switches for 300 MHz at ss_cold
+   Switches of 0.6u, 1.2u, 2.4u and 4.8u (two fingers, four for group 8)
+   for groups 1, 2, 4 and 8 put each group's pole near 420 MHz at ss_cold
+   and 230 MHz at ss_hot. Code 0 read 13.5 fF to 13.7 fF and 1 + alpha 2.22 to
+   2.26, but the worst code became 15 with 82 fF to 91 fF. Every group that
+   is on brings its top plates, its track and its switch's channel to X.
+
+Attempt 2, switches of half the width
+   0.3u (one finger), 0.6u, 1.2u and 2.4u move the poles near 210 MHz at
+   ss_cold and 115 MHz at ss_hot, still above the loop's 30 MHz. Code 0 fell
+   to 11.7 fF and code 15 to 69 fF to 78 fF.
+
+Attempt 3, no dummy on X and top plates on TopMetal1
+   On attempt 2's switches, the reset dummy, whose channel sits on X through
+   the whole amplify phase, was removed, and the top plates were estimated
+   for TopMetal1 joins (1.19 fF a half-unit). Code 0 read 4.9 fF to
+   5.3 fF (1 + alpha 2.14 to 2.17) and code 3 22.8 fF to 26.5 fF, but code 7
+   read 36.7 fF to 42.6 fF and code 15 57 fF to 66 fF.
+
+.. list-table:: X parasitic from ``alpha_ratio`` (fF), code 0 and the worst code (15)
+   :header-rows: 1
+
+   * - corner
+     - attempt 1
+     - attempt 2
+     - attempt 3
+   * - tt
+     - 13.6 / 86.6
+     - 11.7 / 73.5
+     - 5.1 / 61.5
+   * - ss_hot
+     - 13.7 / 91.0
+     - 11.8 / 78.3
+     - 5.3 / 65.9
+   * - ss_cold
+     - 13.6 / 91.0
+     - 11.7 / 78.2
+     - 5.2 / 65.8
+   * - ff_hot
+     - 13.6 / 82.3
+     - 11.7 / 68.8
+     - 5.0 / 57.3
+   * - ff_cold
+     - 13.5 / 82.2
+     - 11.7 / 68.8
+     - 4.9 / 57.2
+
+Selection on X moves the worst case from code 0 to code 15, where every
+group's top plates sit on X. Without any track, attempt 3 would still read
+about 31 fF to 39 fF at code 15, because the 30 switched half-units alone carry
+about 36 fF of top-plate load. The 30 fF row therefore cannot be held at
+every code with this unit and plate, and the drawn divider, its schematic
+and the codes are unchanged. The row and ``alpha_range`` stay on the pending
+list.

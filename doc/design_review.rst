@@ -228,9 +228,12 @@ this release.
        1 + alpha = 2.97, below the lowest reachable 3.24 (code 0 gives
        Q 0.77).
      - medium
-     - Not fixed in this release. Keeping an off group's bottom plate off X
-       needs a switch on each group's X side, which brings its own junction
-       to X; the datasheet states alpha per code as measured on the
+     - Not fixed in this release. Three schematic attempts switched each
+       group's top plates onto X and grounded its bottom plate. Code 0 then
+       gave 1 + alpha of 2.14 to 2.26, but every group that is on brings its
+       top plates to X, 57 fF to 91 fF at code 15 against the 30 fF row
+       (design notes, Divider groups selected on X). The drawn divider is
+       unchanged, and the datasheet states alpha per code as measured on the
        extracted core. The item stands on the pending list.
      - ``core_divider`` at every corner (every code's 1 + alpha), rows
        ``divider_ratio_gain8`` and ``divider_ratio_gain2``; pending
