@@ -77,6 +77,7 @@ unit:
 	tclsh tests/measure.test
 	tclsh tests/figures.test
 	tclsh tests/kit_rules.test
+	tclsh tests/model.test
 
 test: unit netlist lvs-netlist rules build/probed_loads.inc
 

@@ -1,0 +1,3 @@
+deck with a missing include
+.include model_absent.inc
+.end

@@ -1,0 +1,2 @@
+.subckt amplifier in out
+r1 in out 1k

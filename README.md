@@ -62,6 +62,11 @@ parasitic on X cannot hold the plan's 30 fF on the drawn array (77 fF to
 132 fF on the extracted core, mostly the off groups' own bottom plates), and
 the alpha codes are restated from the extracted ratio (`doc/alpha.rst`).
 
+The channel has no synthesised logic. Its only digital parts are the clock
+generator's non-overlapping gates and the G8 and code inverters, which are
+transistor-level in their leaf cells and simulated with the channel, and G8
+and A3..A0 are static pins. So there is no logic bench, flow or logic fault.
+
 Open items, with their reasons, are in `signoff/pending`; CI prints it.
 
 ## Use
@@ -85,6 +90,7 @@ the run ends SIGNOFF OPEN.
 |---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice | every bench |
+| Icarus Verilog (iverilog, vvp) | the real-number model, in the model bench |
 | xschem | leaf-cell netlists, in batch |
 | Magic | the drawn core, from the kit's device generators (`make core`) |
 | KLayout's Python module ($PYTHON_EXE) | reading the core's GDS for the project's own rule check (`make rules`) and the layout plot |
@@ -100,6 +106,7 @@ the run ends SIGNOFF OPEN.
 | `layout/` | the core's Magic Tcl scripts (`core.tcl` with `arrays.tcl`, `opamps.tcl` and `paint.tcl`, run by `draw.tcl`), the own rule check and the probed copy's loads |
 | `spice/` | composite, core and channel levels |
 | `benches/` | channel benches; `benches/blocks/` block benches |
-| `measure/` | figures from bench runs (Tcl), with `tests/` |
+| `model/` | the real-number SystemVerilog model, its testbench, its bench script and its block decks |
+| `measure/` | figures from bench runs and the model's parameters (Tcl), with `tests/` |
 | `signoff/` | configurations (`hazel_column`, kind models; `hazel_core`, kind analog), the locked limits and the open items (`pending`) |
 | `doc/` | datasheet, choice of alpha, results, stability sweep, design notes and design review |
