@@ -243,23 +243,7 @@ proc model::ramp {fullscale steps} {
 
 # Each result line is: held sample, OUT at the end of P2, pin error flag.
 proc model::read_results {path count} {
-    if {![file readable $path]} {
-        error "no model results at $path"
-    }
-    set channel [open $path r]
-    set rows {}
-    while {[gets $channel line] >= 0} {
-        if {[string trim $line] eq ""} continue
-        if {[llength $line] != 3} {
-            close $channel
-            error "$path: a result line of [llength $line] words"
-        }
-        lassign $line held out flag
-        lappend rows [list [measure::number $held "held sample in $path"] \
-                          [measure::number $out "output in $path"] \
-                          [measure::number $flag "pin flag in $path"]]
-    }
-    close $channel
+    set rows [measure::read_table $path 3]
     if {[llength $rows] != $count} {
         error "$path: [llength $rows] cycles, expected $count"
     }

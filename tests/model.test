@@ -183,7 +183,7 @@ test results-garbled {a word that is no number fails} -body {
 
 test results-short-line {a line of two words fails} -body {
     model::read_results [file join $cases model_results_short.txt] 2
-} -returnCodes error -match glob -result {*a result line of 2 words}
+} -returnCodes error -match glob -result {*a row of 2 columns, expected 3}
 
 test results-flagged {a cycle the model flagged fails} -body {
     model::read_results [file join $cases model_results_flagged.txt] 2
@@ -191,7 +191,7 @@ test results-flagged {a cycle the model flagged fails} -body {
 
 test results-missing {no result file fails} -body {
     model::read_results [file join $cases absent.txt] 2
-} -returnCodes error -match glob -result {no model results*}
+} -returnCodes error -match glob -result {no table at*}
 
 # figures
 
