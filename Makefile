@@ -12,7 +12,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 RUN := build/signoff/hazel_column/spec
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
-.PHONY: all netlist lvs-netlist core probed-loads injection-levels test unit demo signoff headroom sweep plots results rules arrays opamps clean
+.PHONY: all netlist lvs-netlist core probed-loads injection-levels supply-sweep test unit demo signoff headroom sweep plots results rules arrays opamps clean
 
 all: netlist lvs-netlist core
 
@@ -117,6 +117,20 @@ injection-levels: netlist
 	  signoff sim signoff/hazel_column.toml adc_injection_levels --corner $$corner --out build/injection/$$corner || exit 1; \
 	done
 	tclsh doc/injection_levels.tcl build/injection > doc/adc_injection_levels.rst
+
+# gain-8 output shift against VDD at tt, for the datasheet plot; the result is
+# recorded in doc/supply_sweep.txt. Each run steps VDD from 3.0 V to one level.
+# The supply bench's own figures hold 3.6 V as the upper level and fail at the
+# others, so signoff sim's verdict is ignored here and supply_sweep.tcl reads
+# every run's log itself, failing if any level left no figures.
+SUPPLY_LEVELS := 3.0,3.1,3.2,3.3,3.4,3.5,3.6
+SUPPLY_RUNS := build/supply_sweep
+SUPPLY_CORES := 2
+
+supply-sweep: netlist lvs-netlist core
+	-signoff sim signoff/hazel_column.toml supply --corner tt --at vhigh=$(SUPPLY_LEVELS) -j $(SUPPLY_CORES) --out $(SUPPLY_RUNS)
+	tclsh doc/supply_sweep.tcl $(SUPPLY_RUNS) $(SUPPLY_LEVELS) > $(SUPPLY_RUNS).txt
+	cp $(SUPPLY_RUNS).txt doc/supply_sweep.txt
 
 # datasheet plots and the results table, from the last whole sign-off run
 plots:

@@ -5,7 +5,9 @@ hazel_column output shift for a fixed column signal, VDD 3.0 V then 3.6 V
 * pixel's soft reset remembers the previous one.
 .include channel.inc
 .include ../spice/channel.spice
-.csparam tstart={tstart} thigh={thigh} period={period}
+* upper supply level, moved only by the supply-sweep target
+.param vhigh=3.6
+.csparam tstart={tstart} thigh={thigh} period={period} vhigh={vhigh}
 xdut vdd 0 col vob iref mclk g8 a3 a2 a1 a0 out sample hazel_column
 vmclkn mclkn 0 pulse(0 1 {tstart} 5n 5n {thigh} {period})
 vrstn rstn 0 pulse(0 1 {tstart+0.1u} 5n 5n 0.5u {period})
@@ -29,7 +31,7 @@ let ramp[3] = 3.0
 let ramp[4] = tstart + 3*period + 0.1u
 let ramp[5] = 3.0
 let ramp[6] = tstart + 3*period + 1.1u
-let ramp[7] = 3.6
+let ramp[7] = vhigh
 alter @vsupply[pwl] = ramp
 let drop = vector(5)
 let drop[0] = 0.125
