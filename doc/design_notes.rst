@@ -538,3 +538,17 @@ about 36 fF of top-plate load. The 30 fF row therefore cannot be held at
 every code with this unit and plate, and the drawn divider, its schematic
 and the codes are unchanged. The row and ``alpha_range`` stay on the pending
 list.
+
+Phase margin read past a full turn
+----------------------------------
+
+The op-amp block testbenches took each margin as 180 deg plus the loop's
+continuous phase at unity gain, which ngspice does not keep within one turn.
+With A2's Miller capacitor at a quarter of its size (the planted fault
+``ota_a2_miller``) the reset loop's margin printed 400.3 deg at tt and
+393.3 deg at ff_cold, so a loop with too little margin could pass
+``a1_reset_margin_block``. Every margin in ``ota_a1_ac`` and ``ota_a2_ac`` now
+brings the phase into one turn first. The same faulty A2 now reads 40.3 deg
+in its reset loop and 28.8 deg at unity gain into 1.7 pF at tt, and the
+margins of the real op-amps are unchanged (91.3, 73.1, 79.2 and 90.8 deg at
+tt).

@@ -60,7 +60,7 @@ meas ac ph4_deg find gph at=f4
 let mag4 = 4*mag(v(out1))
 meas ac mag4_ratio find mag4 at=f4
 let ugf_mhz = ugf/1e6
-let pm_deg = 180 + ph1
+let pm_deg = 180 + ph1 - 360*ceil(ph1/360)
 let p2_mhz = fp2/1e6
 
 * a1 alone with the reset load, inp held and inn driven
@@ -83,7 +83,7 @@ let tph = 180/pi*cph(tl)
 meas ac rugf when tdb=0
 meas ac rph1 find tph at=rugf
 let reset_ugf_mhz = rugf/1e6
-let reset_pm_deg = 180 + rph1
+let reset_pm_deg = 180 + rph1 - 360*ceil(rph1/360)
 
 * inn capacitance in the reset loop, for the noise gain
 let cin = imag((1 - i(vinj))/v(innr))/(2*pi*frequency)*1e15

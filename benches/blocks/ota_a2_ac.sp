@@ -61,7 +61,7 @@ meas ac ugf when vdb(out)=0
 meas ac ph1 find gph at=ugf
 meas ac fp2 when gph=-135
 let ugf_mhz = ugf/1e6
-let pm_deg = 180 + ph1
+let pm_deg = 180 + ph1 - 360*ceil(ph1/360)
 let p2_mhz = fp2/1e6
 
 * phase margins at both ends of the output range
@@ -71,8 +71,8 @@ meas ac ugflo when vdb(outlo)=0
 meas ac ph1lo find gphlo at=ugflo
 meas ac ugfhi when vdb(outhi)=0
 meas ac ph1hi find gphhi at=ugfhi
-let pm_lo_deg = 180 + ph1lo
-let pm_hi_deg = 180 + ph1hi
+let pm_lo_deg = 180 + ph1lo - 360*ceil(ph1lo/360)
+let pm_hi_deg = 180 + ph1hi - 360*ceil(ph1hi/360)
 print ugf_mhz pm_deg p2_mhz pm_lo_deg pm_hi_deg
 
 * follower gain error at 10 kHz
@@ -93,7 +93,7 @@ let tph = 180/pi*cph(tl)
 meas ac rugf when tdb=0
 meas ac rph1 find tph at=rugf
 let reset_ugf_mhz = rugf/1e6
-let reset_pm_deg = 180 + rph1
+let reset_pm_deg = 180 + rph1 - 360*ceil(rph1/360)
 print reset_ugf_mhz reset_pm_deg
 
 * supply current after a supply ramp
