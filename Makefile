@@ -10,9 +10,10 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 
 RUN := build/signoff/hazel_column/spec
+RESULTS_RUN := signoff run --release on both configurations
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
-.PHONY: all netlist lvs-netlist core probed-loads injection-levels supply-sweep test unit demo signoff headroom sweep plots results rules arrays opamps clean
+.PHONY: all netlist lvs-netlist core probed-loads injection-levels supply-sweep test unit demo model signoff headroom sweep plots results rules arrays opamps clean
 
 all: netlist lvs-netlist core
 
@@ -85,6 +86,11 @@ test: unit netlist lvs-netlist rules build/probed_loads.inc
 demo: netlist lvs-netlist core
 	signoff sim signoff/hazel_column.toml func --corner tt
 
+# the real-number model at typical: block runs, the model's gain-8 agreement
+# and both ramps (ramp8.txt and ramp2.txt in the run folder)
+model: netlist lvs-netlist core
+	signoff sim signoff/hazel_column.toml model --corner tt --out build/model
+
 signoff: netlist lvs-netlist core build/probed_loads.inc
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -140,7 +146,9 @@ plots:
 	gnuplot -e "run='$(RUN)'; step2=$$step2; step4=$$step4" doc/plots.gp
 
 results:
-	tclsh doc/results.tcl $(RUN)/values.csv "signoff run signoff/hazel_column.toml, $$(date +%F)" signoff/hazel_column.toml > doc/results.rst
+	tclsh doc/results.tcl "$(RUN)/values.csv build/signoff/hazel_core/spec/values.csv" \
+	  "$(RESULTS_RUN), $$(date +%F)" "signoff/hazel_column.toml signoff/hazel_core.toml" \
+	  build/signoff/hazel_column/report.json build/signoff/hazel_core/report.json > doc/results.rst
 
 clean:
 	rm -rf build

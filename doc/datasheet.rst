@@ -21,9 +21,15 @@ core extracted and its neighbours (pixel, column load, bias bank, clock
 generator, CDS switches) from their schematics; the probed copy of the core
 for stability and noise, built from the leaf schematics with the extracted
 core's loads on SUM, OUT1, X and OUT; or block schematics, which carry the
-kit's junction areas and estimated wire loads. ``doc/results.rst`` holds every
-row at every corner from that run. No figure comes from the model, which is
-not built yet.
+kit's junction areas and estimated wire loads. The three model rows come
+from the real-number model (``doc/model.rst``), whose parameters come from
+block runs at the same corner. ``doc/results.rst`` holds every row at every
+corner from that run.
+
+The channel has no synthesised logic. The clock generator's non-overlapping
+gates and the G8 and code inverters are transistor-level parts of their leaf
+cells and are simulated with the channel, and G8 and A3..A0 are static pins,
+so there is no logic testbench, flow or logic fault.
 
 Pins
 ----
@@ -264,13 +270,65 @@ sim``):
      - 24.4 uV/e-
      - 20.4 uV/e-
 
+Corners
+-------
+
+Every row is held at five corners. The pixel supply vpix moves with the
+corner's process, not with VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - resistors, capacitors
+     - VDD
+     - vpix
+     - temperature
+   * - tt
+     - typical
+     - typical
+     - 3.3 V
+     - 3.3 V
+     - 27 C
+   * - ss_cold
+     - slow
+     - worst case
+     - 3.0 V
+     - 3.2 V
+     - -40 C
+   * - ss_hot
+     - slow
+     - worst case
+     - 3.0 V
+     - 3.2 V
+     - 105 C
+   * - ff_cold
+     - fast
+     - best case
+     - 3.6 V
+     - 3.4 V
+     - -40 C
+   * - ff_hot
+     - fast
+     - best case
+     - 3.6 V
+     - 3.4 V
+     - 105 C
+
+The gain rows also run 20 fixed-seed mismatch samples at tt. The INL row
+runs at 3.0 V at -40 C and 105 C for each process, the noise row at 105 C,
+and the 125 C settling row at 125 C.
+
 Characteristics
 ---------------
 
-Worst figures over the corners of the sign-off run recorded in
-``doc/results.rst`` (tt is 3.3 V and 27 C, ss is 3.0 V and ff 3.6 V, each at
--40 C and 105 C; vpix 3.2 V, 3.3 V and 3.4 V). The source column is what
-the row's bench simulates, as described above.
+Worst figures over the corners of ``signoff run
+signoff/hazel_column.toml --release`` and ``signoff run
+signoff/hazel_core.toml --release`` of 2026-12-25, recorded row by row and
+corner by corner in ``doc/results.rst``. The source column is what the row's
+bench simulates, as described above. Every row holds except the divider's
+parasitic on X, which is printed as missed with its worst figure.
 
 .. list-table::
    :header-rows: 1
@@ -293,6 +351,16 @@ the row's bench simulates, as described above.
    * - gain error, 20 mismatch samples, gain 2 / gain 8
      - within ±0.5 %
      - -0.11 % / +0.15 %
+     - tt
+     - extracted core
+   * - gain error at gain 8, core configuration (``core_gain8_error``)
+     - within ±0.5 %
+     - +0.038 %
+     - ff_cold
+     - extracted core; open, as the neighbours have no layout
+   * - held output error, both ranges, mid-scale, at tt
+     - 1 % of full scale
+     - 0.087 %
      - tt
      - extracted core
    * - held output error, both ranges, mid-scale
@@ -322,7 +390,7 @@ the row's bench simulates, as described above.
      - schematic, extracted loads
    * - output shift, 3.0 V to 3.6 V, gain 8, fixed column signal
      - 5 mV
-     - 1.08 mV
+     - 1.08 mV (±0.17 mV, the bench's printed digits)
      - tt
      - extracted core
    * - supply current, 3.3 V, 27 C (VDD and the column current)
@@ -370,6 +438,26 @@ the row's bench simulates, as described above.
      - 5.07 to 5.30 / 3.13 to 3.37
      - every corner
      - extracted core
+   * - parasitic on the divider node X, worst code
+     - 30 fF
+     - 85.5 fF, missed
+     - ss_hot
+     - schematic with the extracted plate estimates
+   * - model against transistors, gain-8 gain
+     - 0.3 %
+     - 0.072 %
+     - ff_cold
+     - model; transistor run with the core extracted
+   * - 256-step ramp INL, gain 8 / gain 2
+     - 0.2 % of full scale
+     - 0.00078 % / 0.00050 %
+     - ss_cold
+     - model
+   * - area of the drawn core
+     -
+     - 54,876 um2 (432 um by 127 um)
+     -
+     - drawn core
 
 .. figure:: closed_loop.png
 
@@ -381,6 +469,18 @@ the row's bench simulates, as described above.
 
    Gain-8 output steps at tt after a 0.5 V and a 2.5 V previous sample, with
    the real pixel and transfer pulse (``settle`` bench, core extracted).
+
+.. figure:: ramp_inl.png
+
+   Deviation of the held output from its best-fit line over a 256-step ramp
+   in each range at tt (real-number model, ``model`` bench, parameters from
+   the block runs at tt).
+
+.. figure:: supply_shift.png
+
+   Gain-8 held output against VDD at tt, as a shift from its value at 3.0 V,
+   for a fixed column signal and as run (``make supply-sweep``, the
+   ``supply`` bench with the core extracted, ``doc/supply_sweep.txt``).
 
 Noise is an estimate. ngspice has no periodic noise analysis and its devices
 are silent in transient, so the ``noise`` bench integrates .noise in the
@@ -499,3 +599,18 @@ electrons.
 The SUM reset's charge no longer follows VDD (its gate level and its falling
 edge are set by a bias unit and two diodes), so what remains of the shift is
 mostly the column difference moving by 0.1 % with the sink's bias.
+
+Real-number model
+-----------------
+
+The SystemVerilog model of the channel (``doc/model.rst``) takes w1, w2, the
+op-amps' DC gains and slew rates, the gain array's capacitances, the SUM
+reset's charge, the divider's ratio and the ADC gate's hold step from block
+runs at each corner. At every corner it agrees with a transistor run of the
+gain bench (core extracted) on gain-8 gain to within 0.030 % to 0.072 %. Its
+256-step ramps depart from their best-fit lines by at most 0.00078 % of full
+scale at gain 8 and 0.00050 % at gain 2. That is the bow left by A1's and
+A2's gain against output level and by the ADC gate's hold step. The
+transistors' 17-level INL is 0.004 % to 0.023 %, and at tt, 105 C and
+3.0 V it is made of steps of up to 0.2 mV between neighbouring levels
+rather than of a bow. The model carries no term for those steps.

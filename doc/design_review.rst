@@ -52,8 +52,11 @@ this release.
      - medium
      - Minimum gate with half-size dummies on SAMPLE; injection against
        level in the model.
-     - Not covered yet: the model is not built. ``adc_injection`` (block
-       bench) prints the slope of the hold step against level.
+     - ``adc_injection`` and ``adc_injection_levels`` (block benches) print
+       the slope of the hold step against level at every corner. The model
+       takes the hold step as a quadratic fit over 17 levels from
+       ``adc_injection_levels`` at its corner, and agrees with the
+       transistors on gain-8 gain to 0.072 % at worst (ff_cold).
    * - DR-4
      - Gain-8 settling came to about 1.7 us once the column slew, A1 slew,
        the previous-sample kick and parasitics were counted.
@@ -61,8 +64,8 @@ this release.
      - Target 1.2 us at ss_hot: 8 uA column sink, 6 uA A1 tail, w1 and w2
        about 25 % higher.
      - settle at every corner, worst of a previous sample at 0.5 V and at
-       2.5 V, through the real pixel and TX pulse; 125 C as a stretch row.
-       The extracted-core run is not built yet.
+       2.5 V, through the real pixel and TX pulse, with the core
+       extracted; 125 C as a stretch row.
    * - DR-5
      - A plain Miller A1 in its reset loop has about 33 degrees of margin,
        and at gain 2 the two-pole alpha formula breaks near w1.
@@ -110,8 +113,8 @@ this release.
        be common-centroid.
      - low
      - 34 half-units, every group a point-symmetric pair.
-     - alpha_array has 34 half-units; the layout's centroid check and LVS
-       are not built yet.
+     - alpha_array has 34 half-units; the layout script checks each
+       group's centroid, and LVS of the drawn core is clean.
    * - DR-11
      - The noise budget left out A2 and the ADC capacitor's kT/C.
      - low

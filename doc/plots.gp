@@ -25,6 +25,7 @@ plot run.'/settle/tt/settle_out.txt' using (($1 - step2) * 1e6):2 with lines lw 
      run.'/settle/tt/settle_out.txt' using (($1 - step4) * 1e6):2 with lines lw 2 title 'after 2.5 V'
 
 # missing or cut inputs stop the script, as gnuplot only warns of them
+set autoscale
 undefine STATS_*
 stats 'doc/supply_sweep.txt' using 1:2 nooutput
 if (!exists('STATS_records') || STATS_records < 5) {
@@ -42,6 +43,7 @@ plot 'doc/supply_sweep.txt' using 1:2 with linespoints lw 2 pt 7 title 'fixed co
      'doc/supply_sweep.txt' using 1:3 with linespoints lw 2 pt 6 title 'as run'
 
 do for [name in 'ramp8 ramp2'] {
+    set autoscale
     undefine STATS_*
     stats run.'/model/tt/'.name.'.txt' using 2:3 nooutput
     if (!exists('STATS_records') || STATS_records != 256) {

@@ -7,9 +7,10 @@ says what the row's bench simulates: the channel with the drawn core
 extracted and its neighbours (pixel, load, bias bank, clock generator,
 CDS switches) from their schematics, the probed copy of the core built
 from the leaf schematics with the extracted core's loads, or schematics
-alone. The model is not built, so no figure comes from it.
+alone. The model rows come from the real-number model, whose
+parameters come from block runs at the same corner (doc/model.rst).
 
-Run: signoff run signoff/hazel_column.toml in .ci/run on a clean clone, 2026-12-25.
+Run: signoff run --release on both configurations, 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -176,6 +177,33 @@ Run: signoff run signoff/hazel_column.toml in .ci/run on a clean clone, 2026-12-
      - 0.6668
      -
      - leaf schematics, extracted loads
+   * - model_gain8_agreement
+     - %
+     - 0.06593
+     - 0.03511
+     - 0.0298
+     - 0.07155
+     - 0.03322
+     -
+     - model, from block runs at the corner
+   * - model_ramp_inl_gain8
+     - % of full scale
+     - 0.0005463
+     - 0.0007808
+     - 0.0003359
+     - 0.0006372
+     - 0.0001693
+     -
+     - model, from block runs at the corner
+   * - model_ramp_inl_gain2
+     - % of full scale
+     - 0.0003628
+     - 0.0004966
+     - 0.0002423
+     - 0.0004184
+     - 0.000156
+     -
+     - model, from block runs at the corner
    * - offset_sigma_gain8
      - mV
      -
@@ -455,3 +483,38 @@ Run: signoff run signoff/hazel_column.toml in .ci/run on a clean clone, 2026-12-
      - 0.04295
      -
      - schematic
+   * - core_gain8_error
+     - %
+     - 0.02598
+     -
+     - -0.01783
+     - 0.03843
+     -
+     -
+     - core extracted, neighbours schematic
+
+Verdicts
+--------
+
+A run with the release bars allows nothing to stand open, so a row on
+the pending list fails it. The same row leaves an ordinary run at
+SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - release bars
+     - verdict
+     - items not passed
+     - other figures
+   * - hazel_column
+     - yes
+     - SIGNOFF FAIL
+     - spec: divider_x_parasitic (fail)
+     - none
+   * - hazel_core
+     - yes
+     - SIGNOFF FAIL
+     - spec: core_gain8_error (fail)
+     - core.area_um2 = 54876.2, core.wiring_fF = 759.836

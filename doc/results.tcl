@@ -1,18 +1,22 @@
-# Writes doc/results.rst from a sign-off run's spec/values.csv: every row's
-# value at each corner, and the worst over its mismatch samples.
-#   tclsh doc/results.tcl build/signoff/hazel_column/spec/values.csv "run name" signoff/hazel_column.toml > doc/results.rst
+# Writes doc/results.rst from sign-off runs' spec/values.csv: every row's
+# value at each corner, and the worst over its mismatch samples, then each
+# run's verdict from its report.json. VALUES and CONFIGS are lists.
+#   tclsh doc/results.tcl "build/signoff/hazel_column/spec/values.csv build/signoff/hazel_core/spec/values.csv" \
+#       "run name" "signoff/hazel_column.toml signoff/hazel_core.toml" \
+#       build/signoff/hazel_column/report.json build/signoff/hazel_core/report.json > doc/results.rst
 package require csv
+package require json
 
-lassign $argv path run config
-if {$path eq "" || $run eq "" || $config eq ""} {
-    error "usage: results.tcl VALUES.csv RUN-NAME CONFIG.toml"
+set reports [lassign $argv paths run configs]
+if {$paths eq "" || $run eq "" || $configs eq ""} {
+    error "usage: results.tcl VALUES RUN-NAME CONFIGS ?REPORT.json ...?"
 }
 
 # what each row's bench simulates, from its deck: the channel or core level
 # (the drawn core extracted), the probed copy (leaf schematics with the
 # extracted core's loads) or block schematics
 set text ""
-foreach file [list $config] {
+foreach file $configs {
     set channel [open $file r]
     set part [read $channel]
     close $channel
@@ -25,7 +29,14 @@ foreach file [list $config] {
 }
 set bench_source [dict create]
 foreach {block} [regexp -all -inline {\[\[bench\]\][^\[]*} $text] {
-    if {![regexp {name = "([^"]+)"} $block -> name] || ![regexp {deck = "([^"]+)"} $block -> deck]} {
+    if {![regexp {name = "([^"]+)"} $block -> name]} {
+        continue
+    }
+    if {[regexp {command = "tclsh model/bench.tcl"} $block]} {
+        dict set bench_source $name "model, from block runs at the corner"
+        continue
+    }
+    if {![regexp {deck = "([^"]+)"} $block -> deck]} {
         continue
     }
     set deck_channel [open $deck r]
@@ -46,34 +57,36 @@ foreach {block} [regexp -all -inline {\[\[spec\]\][^\[]*} $text] {
         dict set row_source $name [dict get $bench_source $bench]
     }
 }
-set channel [open $path r]
-set header [csv::split [gets $channel]]
-if {$header ne {row where value unit netlist}} {
-    error "$path does not start with row,where,value,unit,netlist"
-}
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 set rows {}
-while {[gets $channel line] >= 0} {
-    if {$line eq ""} continue
-    lassign [csv::split $line] row where value unit netlist
-    if {![string is double -strict $value]} {
-        error "$path: '$value' for $row at $where is no number"
+foreach path $paths {
+    set channel [open $path r]
+    set header [csv::split [gets $channel]]
+    if {$header ne {row where value unit netlist}} {
+        error "$path does not start with row,where,value,unit,netlist"
     }
-    if {$row ni $rows} {
-        lappend rows $row
+    while {[gets $channel line] >= 0} {
+        if {$line eq ""} continue
+        lassign [csv::split $line] row where value unit netlist
+        if {![string is double -strict $value]} {
+            error "$path: '$value' for $row at $where is no number"
+        }
+        if {$row ni $rows} {
+            lappend rows $row
+        }
+        set units($row) $unit
+        set sources($row) $netlist
+        # a sample or an extra condition is kept apart from the plain corner
+        set corner [lindex $where 0]
+        set rest [lrange $where 1 end]
+        if {[string match "sample *" $rest]} {
+            lappend samples($row) $value
+        } else {
+            lappend values($row,$corner) [list $rest $value]
+        }
     }
-    set units($row) $unit
-    set sources($row) $netlist
-    # a sample or an extra condition is kept apart from the plain corner
-    set corner [lindex $where 0]
-    set rest [lrange $where 1 end]
-    if {[string match "sample *" $rest]} {
-        lappend samples($row) $value
-    } else {
-        lappend values($row,$corner) [list $rest $value]
-    }
+    close $channel
 }
-close $channel
 
 proc cell {list} {
     set words {}
@@ -97,7 +110,8 @@ puts "says what the row's bench simulates: the channel with the drawn core"
 puts "extracted and its neighbours (pixel, load, bias bank, clock generator,"
 puts "CDS switches) from their schematics, the probed copy of the core built"
 puts "from the leaf schematics with the extracted core's loads, or schematics"
-puts "alone. The model is not built, so no figure comes from it."
+puts "alone. The model rows come from the real-number model, whose"
+puts "parameters come from block runs at the same corner (doc/model.rst)."
 puts ""
 puts "Run: $run."
 puts ""
@@ -131,5 +145,60 @@ foreach row $rows {
         puts "     - [dict get $row_source $row]"
     } else {
         puts "     - $sources($row)"
+    }
+}
+
+# verdicts of the runs whose reports are given, with every check item that
+# did not pass
+if {[llength $reports] > 0} {
+    puts ""
+    puts "Verdicts"
+    puts "--------"
+    puts ""
+    puts "A run with the release bars allows nothing to stand open, so a row on"
+    puts "the pending list fails it. The same row leaves an ordinary run at"
+    puts "SIGNOFF OPEN."
+    puts ""
+    puts ".. list-table::"
+    puts "   :header-rows: 1"
+    puts ""
+    puts "   * - configuration"
+    puts "     - release bars"
+    puts "     - verdict"
+    puts "     - items not passed"
+    puts "     - other figures"
+    foreach report $reports {
+        if {![file readable $report]} {
+            error "no report at $report"
+        }
+        set channel [open $report r]
+        set data [json::json2dict [read $channel]]
+        close $channel
+        foreach key {name verdict release checks} {
+            if {![dict exists $data $key]} {
+                error "$report has no $key"
+            }
+        }
+        set missed {}
+        dict for {check body} [dict get $data checks] {
+            foreach item [dict get $body items] {
+                if {[dict get $item status] ni {pass n/a}} {
+                    lappend missed "$check: [dict get $item name] ([dict get $item status])"
+                }
+            }
+        }
+        puts "   * - [dict get $data name]"
+        puts "     - [expr {[dict get $data release] ? {yes} : {no}}]"
+        puts "     - SIGNOFF [dict get $data verdict]"
+        puts "     - [expr {$missed eq {} ? {none} : [join $missed {, }]}]"
+        set others {}
+        if {[dict exists $data figures]} {
+            dict for {name value} [dict get $data figures] {
+                if {![string match spec.* $name]} {
+                    lappend others "$name = [format %.6g $value]"
+                }
+            }
+        }
+        puts "     - [expr {$others eq {} ? {none} : [join $others {, }]}]"
     }
 }

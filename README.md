@@ -22,16 +22,18 @@ at each gain. Every device is sg13_hv MOS, cap_cmim or rppd, on one 3.0 to
 ## Results
 
 Worst figure over the corners (tt; ss and ff at -40 C and 105 C with the
-supply at its own end) of the last whole `signoff run` of both
-configurations, made by `.ci/run` on a clean clone. The core (A1, A2, the SUM
+supply at its own end) of the last whole runs of both configurations,
+`signoff run signoff/hazel_column.toml --release` and `signoff run
+signoff/hazel_core.toml --release` of 2026-12-25. The core (A1, A2, the SUM
 reset and both capacitor arrays) is drawn: 432 um by 127 um, 54,876 um2,
 clean in DRC and LVS. The source column says what each figure was simulated
 on: the channel with the core extracted and its neighbours (pixel, load, bias
 bank, clock generator, CDS switches) from their schematics ("extracted
 core"); the probed copy of the core built from the leaf schematics with the
 extracted core's loads on SUM, OUT1, X and OUT ("schematic, extracted
-loads"); or schematics alone. The model is not built, so no figure comes
-from it. `doc/results.rst` has every row at every corner.
+loads"); schematics alone; or the real-number model, parameterised from
+block runs at the same corner ("model"). `doc/results.rst` has every row at
+every corner, and both runs' verdicts.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -52,15 +54,30 @@ from it. `doc/results.rst` has every row at every corner.
 | small-step overshoot at gain 8 / gain 2 | at most 12 % | 0.013 / 0.062 % | ff_cold / ff_hot | extracted core |
 | offset sigma at gain 8, 20 samples (stretch) | at most 1 mV | 0.28 mV | tt | extracted core |
 | gain-8 settling at 125 C (stretch) | at most 1.5 us | 0.89 us | ss_cold | extracted core |
-| divider X parasitic (the plan's budget) | at most 30 fF | 85 fF, missed | ss_hot | schematic |
-| model agreement and 256-step ramp INL | | not built | | |
+| divider X parasitic (the plan's budget) | at most 30 fF | 85.5 fF, missed | ss_hot | schematic |
+| model against transistors, gain-8 gain | at most 0.3 % | 0.072 % | ff_cold | model; transistor run with the core extracted |
+| 256-step ramp INL through the model, gain 8 / gain 2 | at most 0.2 % of full scale | 0.00078 % / 0.00050 % | ss_cold | model |
+| area of the drawn core | | 54,876 um2 | | drawn core |
 
-Every figure is from a transistor simulation. The 20-sample rows use the
+Every figure but the model's is from a transistor simulation. The 20-sample rows use the
 kit's mismatch models with fixed seeds. Noise is an estimate from .noise in
 each phase's static configuration with the sampled terms added. The divider's
 parasitic on X cannot hold the plan's 30 fF on the drawn array (77 fF to
 132 fF on the extracted core, mostly the off groups' own bottom plates), and
 the alpha codes are restated from the extracted ratio (`doc/alpha.rst`).
+Three attempts to select the divider's groups on X are recorded in the
+design notes; none held 30 fF at every code.
+
+Three planted faults are caught in CI: a bias bank mirror ratio off by one
+unit (row bias_pmos_unit) and A2's Miller capacitor drawn at a quarter of
+its size (row a2_margin_loaded), both in the leaf schematics, and the SUM
+shields moved onto the SUM track in the layout (LVS).
+
+With the release bars both runs end SIGNOFF FAIL, each on its one open row:
+divider_x_parasitic, and core_gain8_error, which is met with the core
+extracted but counts as met on the schematic only while the core's
+neighbours have no layout. An ordinary run, as in `.ci/run`, ends SIGNOFF
+OPEN.
 
 The channel has no synthesised logic. Its only digital parts are the clock
 generator's non-overlapping gates and the G8 and code inverters, which are
@@ -76,6 +93,10 @@ tools below:
 
     make demo     # the channel at typical: held outputs of both ranges
     make test     # unit tests, every netlist, the drawn core and its own rule check
+
+`make model` runs the real-number model's bench at tt: the block runs, the
+model's parameters, its gain-8 agreement with a transistor run and both
+256-step ramps.
 
 `make demo` prints the func bench's figures at tt, among them the held
 outputs of the three judged cycles (`out1_v` and `out3_v` at gain 8, `out2_v`
