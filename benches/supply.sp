@@ -85,10 +85,14 @@ while k < 6
   meas tran vs find v(col) at=$&ts
   meas tran held find v(sample) at=$&thold
   meas tran base find v(vob) at=$&ts
-  echo "reset_$&k = $&vr"
-  echo "signal_$&k = $&vs"
-  echo "held_$&k = $&held"
-  echo "baseline_$&k = $&base"
+  * print keeps the seven digits of each measure where echo keeps six,
+  * which would leave the shift for a fixed column signal uncertain by
+  * about 0.2 mV
+  let reset_$&k = vr
+  let signal_$&k = vs
+  let held_$&k = held
+  let baseline_$&k = base
+  print reset_$&k signal_$&k held_$&k baseline_$&k
   meas tran supply find v(vdd) at=$&ts
   echo "supply_$&k = $&supply"
   let k = k + 1
