@@ -552,3 +552,14 @@ brings the phase into one turn first. The same faulty A2 now reads 40.3 deg
 in its reset loop and 28.8 deg at unity gain into 1.7 pF at tt, and the
 margins of the real op-amps are unchanged (91.3, 73.1, 79.2 and 90.8 deg at
 tt).
+
+Supply shift rounded by the printed digits
+------------------------------------------
+
+The supply testbench echoed each measure with six significant digits, so each
+column level was known to 10 uV. The row's figure removes eight times the
+change of the column difference, which left it uncertain by about 0.17 mV
+(1.08 mV at tt). The testbench now prints the seven digits that each measure
+keeps. At tt the figure reads 1.094 mV, and 0.27 mV to 0.71 mV at the other
+corners (``signoff sim signoff/hazel_column.toml supply`` at the five
+corners).
