@@ -390,7 +390,7 @@ parasitic on X, which is printed as missed with its worst figure.
      - schematic, extracted loads
    * - output shift, 3.0 V to 3.6 V, gain 8, fixed column signal
      - 5 mV
-     - 1.08 mV (±0.17 mV, the bench's printed digits)
+     - 1.09 mV
      - tt
      - extracted core
    * - supply current, 3.3 V, 27 C (VDD and the column current)
@@ -593,7 +593,7 @@ electrons.
      - ss_hot
    * - for a fixed column signal (the row's figure)
      - 2 mV
-     - 1.08 mV
+     - 1.09 mV
      - tt
 
 The SUM reset's charge no longer follows VDD (its gate level and its falling

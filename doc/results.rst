@@ -107,11 +107,11 @@ Run: signoff run --release on both configurations, 2026-12-25.
      - leaf schematics, extracted loads
    * - supply_shift_gain8
      - mV
-     - 1.08
-     - 0.7
-     - 0.32
-     - 0.47
-     - 0.46
+     - 1.094
+     - 0.709
+     - 0.265
+     - 0.469
+     - 0.433
      -
      - core extracted, neighbours schematic
    * - supply_current
