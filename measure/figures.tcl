@@ -61,6 +61,20 @@ proc figures::residue {early mid late} {
     return [expr {$last * $ratio / (1.0 - $ratio)}]
 }
 
+# what the gain testbench prints, and its ranges: name, nominal gain, noise
+# gain of the plan (SUM parasitic included), low and high cycle
+proc figures::gain_names {} {
+    set names [cycle_names {1 2 3 4}]
+    foreach cycle {1 2 3 4} {
+        lappend names sum_end_$cycle out_end_$cycle out_mid_$cycle out_early_$cycle sink_vdsat_$cycle
+    }
+    return $names
+}
+
+proc figures::gain_ranges {} {
+    return {g8 8 9.2 1 2 g2 2 3.07 3 4}
+}
+
 # gain: two levels a range; the error terms are shares of the gain in %
 proc figures::gain {raw ranges} {
     set result [dict create]

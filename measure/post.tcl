@@ -29,12 +29,7 @@ switch -- $bench {
         emit [figures::func $raw $cycles {8 2 8 2 8 2}]
     }
     gain {
-        set names [figures::cycle_names {1 2 3 4}]
-        foreach cycle {1 2 3 4} {
-            lappend names sum_end_$cycle out_end_$cycle out_mid_$cycle out_early_$cycle sink_vdsat_$cycle
-        }
-        # range, nominal gain, noise gain of the plan (SUM parasitic included), low and high cycle
-        emit [figures::gain [measure::read_log $log $names] {g8 8 9.2 1 2 g2 2 3.07 3 4}]
+        emit [figures::gain [measure::read_log $log [figures::gain_names]] [figures::gain_ranges]]
     }
     adc_injection_levels {
         set names {}

@@ -42,11 +42,11 @@ dict set blocks a2_slew [simulate a2_slew benches/blocks/ota_a2_step.sp {slew_v_
 dict set blocks gain_array [simulate gain_array model/decks/gain_array.sp {cs8_ff cf8_ff csum8_ff cs2_ff cf2_ff csum2_ff}]
 dict set blocks sum_charge [simulate sum_charge model/decks/sum_charge.sp {sum_step_mv}]
 
-set names {}
+set divider_names {}
 for {set code 0} {$code < 16} {incr code} {
-    lappend names one_plus_alpha_code$code
+    lappend divider_names one_plus_alpha_code$code
 }
-dict set blocks divider [simulate divider benches/core_divider.sp $names]
+dict set blocks divider [simulate divider benches/core_divider.sp $divider_names]
 
 set names {}
 for {set k 0} {$k < 17} {incr k} {
@@ -66,12 +66,8 @@ close $channel
 
 # transistor run of the channel, core extracted
 
-set names [figures::cycle_names {1 2 3 4}]
-foreach cycle {1 2 3 4} {
-    lappend names sum_end_$cycle out_end_$cycle out_mid_$cycle out_early_$cycle sink_vdsat_$cycle
-}
-set channel_run [simulate channel benches/gain.sp $names]
-set transistor_gain [dict get [figures::gain $channel_run {g8 8 9.2 1 2 g2 2 3.07 3 4}] g8_gain]
+set channel_run [simulate channel benches/gain.sp [figures::gain_names]]
+set transistor_gain [dict get [figures::gain $channel_run [figures::gain_ranges]] g8_gain]
 
 # codes of both ranges, as the channel benches set them
 set channel [open benches/channel.inc r]
@@ -150,7 +146,7 @@ emit sr1_v_per_us [dict get $blocks a1_slew slew_v_per_us]
 emit sr2_v_per_us [dict get $blocks a2_slew slew_v_per_us]
 emit one_plus_alpha8 [expr {[dict get $parameters RATIO0] + [dict get $parameters RATIO_STEP] * $code8}]
 emit one_plus_alpha2 [expr {[dict get $parameters RATIO0] + [dict get $parameters RATIO_STEP] * $code2}]
-set ratios [lmap name [lsort -dictionary [dict keys [dict get $blocks divider]]] {dict get $blocks divider $name}]
+set ratios [lmap name $divider_names {dict get $blocks divider $name}]
 emit divider_line_pct [lindex [model::divider_line $ratios] 2]
 emit hold_slope_mv_per_v [expr {1e3 * [dict get $parameters HOLD1]}]
 emit sum_charge_fc [expr {1e15 * [dict get $parameters QSUM]}]

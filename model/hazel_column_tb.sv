@@ -61,7 +61,7 @@ module hazel_column_tb;
                 #(HIGH - PINS_AT) mclk = 1'b0;
                 #(SIGNAL_AT) col = signal_level;
                 #(PERIOD - HIGH - SIGNAL_AT) mclk = 1'b1;
-                #0;
+                // yield once, so the model's hold edge runs before the sample is read
                 #0;
                 $fdisplay(result, "%.9e %.9e %0d", sample, out, pin_error);
                 cycles++;
