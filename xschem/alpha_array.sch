@@ -4,113 +4,113 @@ K {}
 V {}
 S {}
 E {}
-T {c_alpha1 and fixed pair} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CALPHA1_1 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
+T {c_alpha1 and fixed pair, trimmed against the parasitics on X} 0 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CALPHA1_1 model=cap_cmim w=5.84u l=5.84u m=1 spiceprefix=X comment="half unit plus the share of X load each selected half unit brings"}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=X}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=OUT2}
-C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CALPHA1_2 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
+C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CALPHA1_2 model=cap_cmim w=5.84u l=5.84u m=1 spiceprefix=X comment="half unit plus the share of X load each selected half unit brings"}
 C {lab_pin.sym} 100 -30 0 0 {name=l3 lab=X}
 C {lab_pin.sym} 100 30 0 0 {name=l4 lab=OUT2}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CFIXED_1 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CFIXED_1 model=cap_cmim w=4.96u l=4.96u m=1 spiceprefix=X comment="half unit less half the fixed load on X"}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=X}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CFIXED_2 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CFIXED_2 model=cap_cmim w=4.96u l=4.96u m=1 spiceprefix=X comment="half unit less half the fixed load on X"}
 C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=X}
 C {lab_pin.sym} 300 30 0 0 {name=l8 lab=VSS}
 T {group 1, code bit A0} 400 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CGROUP1_1 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=X}
-C {lab_pin.sym} 400 30 0 0 {name=l10 lab=BOTTOM1}
+C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=GROUP1}
+C {lab_pin.sym} 400 30 0 0 {name=l10 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CGROUP1_2 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 500 -30 0 0 {name=l11 lab=X}
-C {lab_pin.sym} 500 30 0 0 {name=l12 lab=BOTTOM1}
+C {lab_pin.sym} 500 -30 0 0 {name=l11 lab=GROUP1}
+C {lab_pin.sym} 500 30 0 0 {name=l12 lab=VSS}
 T {group 2, code bit A1} 0 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CGROUP2_1 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 0 170 0 0 {name=l13 lab=X}
-C {lab_pin.sym} 0 230 0 0 {name=l14 lab=BOTTOM2}
+C {lab_pin.sym} 0 170 0 0 {name=l13 lab=GROUP2}
+C {lab_pin.sym} 0 230 0 0 {name=l14 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 100 200 0 0 {name=CGROUP2_2 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 100 170 0 0 {name=l15 lab=X}
-C {lab_pin.sym} 100 230 0 0 {name=l16 lab=BOTTOM2}
+C {lab_pin.sym} 100 170 0 0 {name=l15 lab=GROUP2}
+C {lab_pin.sym} 100 230 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CGROUP2_3 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 200 170 0 0 {name=l17 lab=X}
-C {lab_pin.sym} 200 230 0 0 {name=l18 lab=BOTTOM2}
+C {lab_pin.sym} 200 170 0 0 {name=l17 lab=GROUP2}
+C {lab_pin.sym} 200 230 0 0 {name=l18 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=CGROUP2_4 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 300 170 0 0 {name=l19 lab=X}
-C {lab_pin.sym} 300 230 0 0 {name=l20 lab=BOTTOM2}
+C {lab_pin.sym} 300 170 0 0 {name=l19 lab=GROUP2}
+C {lab_pin.sym} 300 230 0 0 {name=l20 lab=VSS}
 T {group 4, code bit A2} 0 280 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CGROUP4_1 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 0 370 0 0 {name=l21 lab=X}
-C {lab_pin.sym} 0 430 0 0 {name=l22 lab=BOTTOM4}
+C {lab_pin.sym} 0 370 0 0 {name=l21 lab=GROUP4}
+C {lab_pin.sym} 0 430 0 0 {name=l22 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=CGROUP4_2 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 100 370 0 0 {name=l23 lab=X}
-C {lab_pin.sym} 100 430 0 0 {name=l24 lab=BOTTOM4}
+C {lab_pin.sym} 100 370 0 0 {name=l23 lab=GROUP4}
+C {lab_pin.sym} 100 430 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CGROUP4_3 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 200 370 0 0 {name=l25 lab=X}
-C {lab_pin.sym} 200 430 0 0 {name=l26 lab=BOTTOM4}
+C {lab_pin.sym} 200 370 0 0 {name=l25 lab=GROUP4}
+C {lab_pin.sym} 200 430 0 0 {name=l26 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CGROUP4_4 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 300 370 0 0 {name=l27 lab=X}
-C {lab_pin.sym} 300 430 0 0 {name=l28 lab=BOTTOM4}
+C {lab_pin.sym} 300 370 0 0 {name=l27 lab=GROUP4}
+C {lab_pin.sym} 300 430 0 0 {name=l28 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CGROUP4_5 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 400 370 0 0 {name=l29 lab=X}
-C {lab_pin.sym} 400 430 0 0 {name=l30 lab=BOTTOM4}
+C {lab_pin.sym} 400 370 0 0 {name=l29 lab=GROUP4}
+C {lab_pin.sym} 400 430 0 0 {name=l30 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 500 400 0 0 {name=CGROUP4_6 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 500 370 0 0 {name=l31 lab=X}
-C {lab_pin.sym} 500 430 0 0 {name=l32 lab=BOTTOM4}
+C {lab_pin.sym} 500 370 0 0 {name=l31 lab=GROUP4}
+C {lab_pin.sym} 500 430 0 0 {name=l32 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CGROUP4_7 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 600 370 0 0 {name=l33 lab=X}
-C {lab_pin.sym} 600 430 0 0 {name=l34 lab=BOTTOM4}
+C {lab_pin.sym} 600 370 0 0 {name=l33 lab=GROUP4}
+C {lab_pin.sym} 600 430 0 0 {name=l34 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 700 400 0 0 {name=CGROUP4_8 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 700 370 0 0 {name=l35 lab=X}
-C {lab_pin.sym} 700 430 0 0 {name=l36 lab=BOTTOM4}
+C {lab_pin.sym} 700 370 0 0 {name=l35 lab=GROUP4}
+C {lab_pin.sym} 700 430 0 0 {name=l36 lab=VSS}
 T {group 8, code bit A3} 0 480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CGROUP8_1 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 0 570 0 0 {name=l37 lab=X}
-C {lab_pin.sym} 0 630 0 0 {name=l38 lab=BOTTOM8}
+C {lab_pin.sym} 0 570 0 0 {name=l37 lab=GROUP8}
+C {lab_pin.sym} 0 630 0 0 {name=l38 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CGROUP8_2 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 100 570 0 0 {name=l39 lab=X}
-C {lab_pin.sym} 100 630 0 0 {name=l40 lab=BOTTOM8}
+C {lab_pin.sym} 100 570 0 0 {name=l39 lab=GROUP8}
+C {lab_pin.sym} 100 630 0 0 {name=l40 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CGROUP8_3 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 200 570 0 0 {name=l41 lab=X}
-C {lab_pin.sym} 200 630 0 0 {name=l42 lab=BOTTOM8}
+C {lab_pin.sym} 200 570 0 0 {name=l41 lab=GROUP8}
+C {lab_pin.sym} 200 630 0 0 {name=l42 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=CGROUP8_4 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 300 570 0 0 {name=l43 lab=X}
-C {lab_pin.sym} 300 630 0 0 {name=l44 lab=BOTTOM8}
+C {lab_pin.sym} 300 570 0 0 {name=l43 lab=GROUP8}
+C {lab_pin.sym} 300 630 0 0 {name=l44 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CGROUP8_5 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 400 570 0 0 {name=l45 lab=X}
-C {lab_pin.sym} 400 630 0 0 {name=l46 lab=BOTTOM8}
+C {lab_pin.sym} 400 570 0 0 {name=l45 lab=GROUP8}
+C {lab_pin.sym} 400 630 0 0 {name=l46 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=CGROUP8_6 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 500 570 0 0 {name=l47 lab=X}
-C {lab_pin.sym} 500 630 0 0 {name=l48 lab=BOTTOM8}
+C {lab_pin.sym} 500 570 0 0 {name=l47 lab=GROUP8}
+C {lab_pin.sym} 500 630 0 0 {name=l48 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CGROUP8_7 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 600 570 0 0 {name=l49 lab=X}
-C {lab_pin.sym} 600 630 0 0 {name=l50 lab=BOTTOM8}
+C {lab_pin.sym} 600 570 0 0 {name=l49 lab=GROUP8}
+C {lab_pin.sym} 600 630 0 0 {name=l50 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 700 600 0 0 {name=CGROUP8_8 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 700 570 0 0 {name=l51 lab=X}
-C {lab_pin.sym} 700 630 0 0 {name=l52 lab=BOTTOM8}
+C {lab_pin.sym} 700 570 0 0 {name=l51 lab=GROUP8}
+C {lab_pin.sym} 700 630 0 0 {name=l52 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CGROUP8_9 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 0 770 0 0 {name=l53 lab=X}
-C {lab_pin.sym} 0 830 0 0 {name=l54 lab=BOTTOM8}
+C {lab_pin.sym} 0 770 0 0 {name=l53 lab=GROUP8}
+C {lab_pin.sym} 0 830 0 0 {name=l54 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 100 800 0 0 {name=CGROUP8_10 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 100 770 0 0 {name=l55 lab=X}
-C {lab_pin.sym} 100 830 0 0 {name=l56 lab=BOTTOM8}
+C {lab_pin.sym} 100 770 0 0 {name=l55 lab=GROUP8}
+C {lab_pin.sym} 100 830 0 0 {name=l56 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CGROUP8_11 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 200 770 0 0 {name=l57 lab=X}
-C {lab_pin.sym} 200 830 0 0 {name=l58 lab=BOTTOM8}
+C {lab_pin.sym} 200 770 0 0 {name=l57 lab=GROUP8}
+C {lab_pin.sym} 200 830 0 0 {name=l58 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=CGROUP8_12 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 300 770 0 0 {name=l59 lab=X}
-C {lab_pin.sym} 300 830 0 0 {name=l60 lab=BOTTOM8}
+C {lab_pin.sym} 300 770 0 0 {name=l59 lab=GROUP8}
+C {lab_pin.sym} 300 830 0 0 {name=l60 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=CGROUP8_13 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 400 770 0 0 {name=l61 lab=X}
-C {lab_pin.sym} 400 830 0 0 {name=l62 lab=BOTTOM8}
+C {lab_pin.sym} 400 770 0 0 {name=l61 lab=GROUP8}
+C {lab_pin.sym} 400 830 0 0 {name=l62 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 500 800 0 0 {name=CGROUP8_14 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 500 770 0 0 {name=l63 lab=X}
-C {lab_pin.sym} 500 830 0 0 {name=l64 lab=BOTTOM8}
+C {lab_pin.sym} 500 770 0 0 {name=l63 lab=GROUP8}
+C {lab_pin.sym} 500 830 0 0 {name=l64 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CGROUP8_15 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 600 770 0 0 {name=l65 lab=X}
-C {lab_pin.sym} 600 830 0 0 {name=l66 lab=BOTTOM8}
+C {lab_pin.sym} 600 770 0 0 {name=l65 lab=GROUP8}
+C {lab_pin.sym} 600 830 0 0 {name=l66 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 700 800 0 0 {name=CGROUP8_16 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="50 fF half unit"}
-C {lab_pin.sym} 700 770 0 0 {name=l67 lab=X}
-C {lab_pin.sym} 700 830 0 0 {name=l68 lab=BOTTOM8}
+C {lab_pin.sym} 700 770 0 0 {name=l67 lab=GROUP8}
+C {lab_pin.sym} 700 830 0 0 {name=l68 lab=VSS}
 T {dummies for an 8 by 8 array, two inside the 6 by 6 core and a ring of 28} 0 880 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CDUMMY_1 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X comment="core dummy"}
 C {lab_pin.sym} 0 970 0 0 {name=l69 lab=VSS}
@@ -213,47 +213,47 @@ C {lab_pin.sym} 220 1570 0 1 {name=l133 lab=X}
 C {lab_pin.sym} 180 1600 0 0 {name=l134 lab=P1EB}
 C {lab_pin.sym} 220 1630 0 1 {name=l135 lab=X}
 C {lab_pin.sym} 220 1600 0 1 {name=l136 lab=VSS}
-T {code switches, ground when the bit is 1 and X when it is 0} 0 1720 0 0 0.3 0.3 {}
-T {ground switches scale with their group, so every group has the same RC} 0 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1850 0 0 {name=MGROUND1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X comment="2.2 kOhm at ss_hot with 100 fF"}
-C {lab_pin.sym} 20 1820 0 1 {name=l137 lab=BOTTOM1}
+T {code switches: a group joins X when its bit is 1, and its top plates rest at VSS when it is 0} 0 1720 0 0 0.3 0.3 {}
+T {select switches scale with their group, so every group has the same RC} 0 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1850 0 0 {name=MSELECT1 l=0.45u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X comment="1.7 kOhm at ss_hot and X at 1.2 V with 100 fF, pole near 900 MHz"}
+C {lab_pin.sym} 20 1820 0 1 {name=l137 lab=X}
 C {lab_pin.sym} -20 1850 0 0 {name=l138 lab=A0}
-C {lab_pin.sym} 20 1880 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 20 1880 0 1 {name=l139 lab=GROUP1}
 C {lab_pin.sym} 20 1850 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1850 0 0 {name=MGROUND2 l=0.45u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X comment="twice group 1, shared drain on the bottom plate"}
-C {lab_pin.sym} 220 1820 0 1 {name=l141 lab=BOTTOM2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1850 0 0 {name=MSELECT2 l=0.45u w=1.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X comment="twice group 1, X on the shared inner diffusion"}
+C {lab_pin.sym} 220 1820 0 1 {name=l141 lab=X}
 C {lab_pin.sym} 180 1850 0 0 {name=l142 lab=A1}
-C {lab_pin.sym} 220 1880 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 220 1880 0 1 {name=l143 lab=GROUP2}
 C {lab_pin.sym} 220 1850 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1850 0 0 {name=MGROUND4 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X comment="four times group 1"}
-C {lab_pin.sym} 420 1820 0 1 {name=l145 lab=BOTTOM4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1850 0 0 {name=MSELECT4 l=0.45u w=3.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X comment="four times group 1"}
+C {lab_pin.sym} 420 1820 0 1 {name=l145 lab=X}
 C {lab_pin.sym} 380 1850 0 0 {name=l146 lab=A2}
-C {lab_pin.sym} 420 1880 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 420 1880 0 1 {name=l147 lab=GROUP4}
 C {lab_pin.sym} 420 1850 0 1 {name=l148 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1850 0 0 {name=MGROUND8 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X comment="eight times group 1, 800 fF pole near 750 MHz at ss_hot"}
-C {lab_pin.sym} 620 1820 0 1 {name=l149 lab=BOTTOM8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1850 0 0 {name=MSELECT8 l=0.45u w=6.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X comment="eight times group 1, 800 fF pole above 10 w2 at ss_hot"}
+C {lab_pin.sym} 620 1820 0 1 {name=l149 lab=X}
 C {lab_pin.sym} 580 1850 0 0 {name=l150 lab=A3}
-C {lab_pin.sym} 620 1880 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 620 1880 0 1 {name=l151 lab=GROUP8}
 C {lab_pin.sym} 620 1850 0 1 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MSHORT1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X comment="small, carries no charge and keeps the load on X low"}
-C {lab_pin.sym} 20 1970 0 1 {name=l153 lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MREST1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X comment="small, only holds an off group at VSS"}
+C {lab_pin.sym} 20 1970 0 1 {name=l153 lab=GROUP1}
 C {lab_pin.sym} -20 2000 0 0 {name=l154 lab=A0B}
-C {lab_pin.sym} 20 2030 0 1 {name=l155 lab=BOTTOM1}
+C {lab_pin.sym} 20 2030 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 20 2000 0 1 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 2000 0 0 {name=MSHORT2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X comment="small, carries no charge and keeps the load on X low"}
-C {lab_pin.sym} 220 1970 0 1 {name=l157 lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2000 0 0 {name=MREST2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X comment="as group 1"}
+C {lab_pin.sym} 220 1970 0 1 {name=l157 lab=GROUP2}
 C {lab_pin.sym} 180 2000 0 0 {name=l158 lab=A1B}
-C {lab_pin.sym} 220 2030 0 1 {name=l159 lab=BOTTOM2}
+C {lab_pin.sym} 220 2030 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 220 2000 0 1 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2000 0 0 {name=MSHORT4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X comment="small, carries no charge and keeps the load on X low"}
-C {lab_pin.sym} 420 1970 0 1 {name=l161 lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2000 0 0 {name=MREST4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X comment="as group 1"}
+C {lab_pin.sym} 420 1970 0 1 {name=l161 lab=GROUP4}
 C {lab_pin.sym} 380 2000 0 0 {name=l162 lab=A2B}
-C {lab_pin.sym} 420 2030 0 1 {name=l163 lab=BOTTOM4}
+C {lab_pin.sym} 420 2030 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 420 2000 0 1 {name=l164 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2000 0 0 {name=MSHORT8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X comment="small, carries no charge and keeps the load on X low"}
-C {lab_pin.sym} 620 1970 0 1 {name=l165 lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2000 0 0 {name=MREST8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X comment="as group 1"}
+C {lab_pin.sym} 620 1970 0 1 {name=l165 lab=GROUP8}
 C {lab_pin.sym} 580 2000 0 0 {name=l166 lab=A3B}
-C {lab_pin.sym} 620 2030 0 1 {name=l167 lab=BOTTOM8}
+C {lab_pin.sym} 620 2030 0 1 {name=l167 lab=VSS}
 C {lab_pin.sym} 620 2000 0 1 {name=l168 lab=VSS}
 T {code inverters} 0 2120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2200 0 0 {name=MINVERT0_P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X comment="minimum, static"}
@@ -306,58 +306,28 @@ C {ipin.sym} -300 -20 0 0 {name=p7 lab=P1E}
 C {ipin.sym} -300 10 0 0 {name=p8 lab=P1EB}
 C {iopin.sym} -300 40 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 70 0 0 {name=p10 lab=VSS}
-T {wire and plate estimates from the extracted core: bottom plates to the substrate and code lines, fringe to X, OUT2 and each other} 0 4900 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 5000 0 0 {name=CPLATE1 model=cparasitic C=9.3f spiceprefix=X comment="Metal5 plate to substrate; an off group hangs it on X"}
-C {lab_pin.sym} 0 4970 0 0 {name=lest1 lab=BOTTOM1}
-C {lab_pin.sym} 0 5030 0 0 {name=lest2 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 5000 0 0 {name=CPLATE2 model=cparasitic C=9.3f spiceprefix=X}
-C {lab_pin.sym} 200 4970 0 0 {name=lest3 lab=BOTTOM2}
-C {lab_pin.sym} 200 5030 0 0 {name=lest4 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 5000 0 0 {name=CPLATE4 model=cparasitic C=12.1f spiceprefix=X}
-C {lab_pin.sym} 400 4970 0 0 {name=lest5 lab=BOTTOM4}
-C {lab_pin.sym} 400 5030 0 0 {name=lest6 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 5000 0 0 {name=CPLATE8 model=cparasitic C=28.9f spiceprefix=X}
-C {lab_pin.sym} 600 4970 0 0 {name=lest7 lab=BOTTOM8}
-C {lab_pin.sym} 600 5030 0 0 {name=lest8 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 5000 0 0 {name=CFRINGE1 model=cparasitic C=1.7f spiceprefix=X}
-C {lab_pin.sym} 800 4970 0 0 {name=lest9 lab=X}
-C {lab_pin.sym} 800 5030 0 0 {name=lest10 lab=BOTTOM1}
-C {sg13g2_pr/cap_cpara.sym} 1000 5000 0 0 {name=CFRINGE2 model=cparasitic C=2.6f spiceprefix=X}
-C {lab_pin.sym} 1000 4970 0 0 {name=lest11 lab=X}
-C {lab_pin.sym} 1000 5030 0 0 {name=lest12 lab=BOTTOM2}
-C {sg13g2_pr/cap_cpara.sym} 1200 5000 0 0 {name=CFRINGE4 model=cparasitic C=4.8f spiceprefix=X}
-C {lab_pin.sym} 1200 4970 0 0 {name=lest13 lab=X}
-C {lab_pin.sym} 1200 5030 0 0 {name=lest14 lab=BOTTOM4}
-C {sg13g2_pr/cap_cpara.sym} 1400 5000 0 0 {name=CFRINGE8 model=cparasitic C=9.3f spiceprefix=X}
-C {lab_pin.sym} 1400 4970 0 0 {name=lest15 lab=X}
-C {lab_pin.sym} 1400 5030 0 0 {name=lest16 lab=BOTTOM8}
-C {sg13g2_pr/cap_cpara.sym} 1600 5000 0 0 {name=COUT1 model=cparasitic C=0.17f spiceprefix=X}
-C {lab_pin.sym} 1600 4970 0 0 {name=lest17 lab=OUT2}
-C {lab_pin.sym} 1600 5030 0 0 {name=lest18 lab=BOTTOM1}
-C {sg13g2_pr/cap_cpara.sym} 1800 5000 0 0 {name=COUT2 model=cparasitic C=0.16f spiceprefix=X}
-C {lab_pin.sym} 1800 4970 0 0 {name=lest19 lab=OUT2}
-C {lab_pin.sym} 1800 5030 0 0 {name=lest20 lab=BOTTOM2}
-C {sg13g2_pr/cap_cpara.sym} 2000 5000 0 0 {name=COUT4 model=cparasitic C=0.16f spiceprefix=X}
-C {lab_pin.sym} 2000 4970 0 0 {name=lest21 lab=OUT2}
-C {lab_pin.sym} 2000 5030 0 0 {name=lest22 lab=BOTTOM4}
-C {sg13g2_pr/cap_cpara.sym} 2200 5000 0 0 {name=COUT8 model=cparasitic C=0.46f spiceprefix=X}
-C {lab_pin.sym} 2200 4970 0 0 {name=lest23 lab=OUT2}
-C {lab_pin.sym} 2200 5030 0 0 {name=lest24 lab=BOTTOM8}
-C {sg13g2_pr/cap_cpara.sym} 2400 5000 0 0 {name=CPAIR12 model=cparasitic C=1.9f spiceprefix=X}
-C {lab_pin.sym} 2400 4970 0 0 {name=lest25 lab=BOTTOM1}
-C {lab_pin.sym} 2400 5030 0 0 {name=lest26 lab=BOTTOM2}
-C {sg13g2_pr/cap_cpara.sym} 2600 5000 0 0 {name=CPAIR14 model=cparasitic C=3.0f spiceprefix=X}
-C {lab_pin.sym} 2600 4970 0 0 {name=lest27 lab=BOTTOM1}
-C {lab_pin.sym} 2600 5030 0 0 {name=lest28 lab=BOTTOM4}
-C {sg13g2_pr/cap_cpara.sym} 2800 5000 0 0 {name=CPAIR18 model=cparasitic C=3.6f spiceprefix=X}
-C {lab_pin.sym} 2800 4970 0 0 {name=lest29 lab=BOTTOM1}
-C {lab_pin.sym} 2800 5030 0 0 {name=lest30 lab=BOTTOM8}
-C {sg13g2_pr/cap_cpara.sym} 3000 5000 0 0 {name=CPAIR24 model=cparasitic C=5.7f spiceprefix=X}
-C {lab_pin.sym} 3000 4970 0 0 {name=lest31 lab=BOTTOM2}
-C {lab_pin.sym} 3000 5030 0 0 {name=lest32 lab=BOTTOM4}
-C {sg13g2_pr/cap_cpara.sym} 3200 5000 0 0 {name=CPAIR28 model=cparasitic C=0.27f spiceprefix=X}
-C {lab_pin.sym} 3200 4970 0 0 {name=lest33 lab=BOTTOM2}
-C {lab_pin.sym} 3200 5030 0 0 {name=lest34 lab=BOTTOM8}
-C {sg13g2_pr/cap_cpara.sym} 3400 5000 0 0 {name=CPAIR48 model=cparasitic C=3.2f spiceprefix=X}
-C {lab_pin.sym} 3400 4970 0 0 {name=lest35 lab=BOTTOM4}
-C {lab_pin.sym} 3400 5030 0 0 {name=lest36 lab=BOTTOM8}
+T {wire and plate estimates: each group top node to VSS, 1.3 fF a half unit and its track, and its coupling to X} 0 4900 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 5000 0 0 {name=CPLATE1 model=cparasitic C=5.6f spiceprefix=X comment="joins X with its group"}
+C {lab_pin.sym} 0 4970 0 0 {name=lest1 lab=GROUP1}
+C {lab_pin.sym} 0 5030 0 0 {name=lest20 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 5000 0 0 {name=CPLATE2 model=cparasitic C=8.2f spiceprefix=X comment="joins X with its group"}
+C {lab_pin.sym} 200 4970 0 0 {name=lest2 lab=GROUP2}
+C {lab_pin.sym} 200 5030 0 0 {name=lest21 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 5000 0 0 {name=CPLATE4 model=cparasitic C=13.4f spiceprefix=X comment="joins X with its group"}
+C {lab_pin.sym} 400 4970 0 0 {name=lest3 lab=GROUP4}
+C {lab_pin.sym} 400 5030 0 0 {name=lest22 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 5000 0 0 {name=CPLATE8 model=cparasitic C=23.8f spiceprefix=X comment="joins X with its group"}
+C {lab_pin.sym} 600 4970 0 0 {name=lest4 lab=GROUP8}
+C {lab_pin.sym} 600 5030 0 0 {name=lest23 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 5000 0 0 {name=CCOUPLE1 model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} 800 4970 0 0 {name=lest5 lab=X}
+C {lab_pin.sym} 800 5030 0 0 {name=lest6 lab=GROUP1}
+C {sg13g2_pr/cap_cpara.sym} 1000 5000 0 0 {name=CCOUPLE2 model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} 1000 4970 0 0 {name=lest7 lab=X}
+C {lab_pin.sym} 1000 5030 0 0 {name=lest8 lab=GROUP2}
+C {sg13g2_pr/cap_cpara.sym} 1200 5000 0 0 {name=CCOUPLE4 model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} 1200 4970 0 0 {name=lest9 lab=X}
+C {lab_pin.sym} 1200 5030 0 0 {name=lest10 lab=GROUP4}
+C {sg13g2_pr/cap_cpara.sym} 1400 5000 0 0 {name=CCOUPLE8 model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} 1400 4970 0 0 {name=lest11 lab=X}
+C {lab_pin.sym} 1400 5030 0 0 {name=lest12 lab=GROUP8}
