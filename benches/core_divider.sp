@@ -55,13 +55,15 @@ ldcx out xdut.xamp_x 1g
 ldcsum xdut.xamp_out1 xdut.sum 1g
 iinject 0 xdut.xamp_x dc 0 ac 0
 
-* one half-unit on its own at X's level
-vunit unit 0 dc 0.5 ac 1
-xunit unit 0 cap_cmim w=5.72u l=5.72u
+* two plates on their own, whose currents give the plate's area and edge
+* capacitance at this corner
+vsmall small 0 dc 0.5 ac 1
+xsmall small 0 cap_cmim w=4u l=4u
+vlarge large 0 dc 0.5 ac 1
+xlarge large 0 cap_cmim w=8u l=8u
 
 .control
 let probe_hz = 10k
-set worst = -1e9
 let code = 0
 while code < 16
   let b0 = code - 2*floor(code/2)
@@ -73,15 +75,12 @@ while code < 16
   alter vbit2 dc = $&b2
   alter vbit3 dc = $&b3
 
-  * X's capacitance: a current into X in the closed loop, less the part
-  * that OUT's own swing drives, which the baseline run gives by the ratio.
-  * What is not the drawn C_alpha2 (1 + code pairs) is X's parasitic to ground,
-  * A2's input included as it acts in the loop.
+  * 1 + alpha from the ratio of X to OUT with the loop closed, and X's whole
+  * capacitance from a current into X, less the part that OUT's own swing drives
   alter vbase acmag = 1
   alter iinject acmag = 0
   ac lin 1 $&probe_hz $&probe_hz
   let ratio = real(v(xdut.xamp_x)/v(out))
-  let pair_ff = 2*mag(i(vunit))/(2*pi*probe_hz)*1e15
   set ratio_now = "$&ratio"
 
   * a schematic core has no net xdut.xamp_x, so the bench elements above
@@ -90,26 +89,22 @@ while code < 16
     echo "error: X follows OUT, the core is not the extracted netlist"
     quit 1
   end
-  set pair_now = "$&pair_ff"
 
   alter vbase acmag = 0
   alter iinject acmag = 1
   ac lin 1 $&probe_hz $&probe_hz
   let x_total_ff = 1e15/(2*pi*probe_hz*mag(v(xdut.xamp_x) - $ratio_now*v(out)))
   let one_plus_alpha = 1/$ratio_now
-  let x_par = (1 - $ratio_now)*x_total_ff - (1 + code)*$pair_now
-  let x_out = $ratio_now*x_total_ff - $pair_now
   echo "ratio_code$&code = $ratio_now"
   echo "one_plus_alpha_code$&code = $&one_plus_alpha"
-  echo "x_par_ff_code$&code = $&x_par"
-  echo "x_out_ff_code$&code = $&x_out"
-  if x_par > $worst
-    set worst = "$&x_par"
-  end
+  echo "x_total_ff_code$&code = $&x_total_ff"
   let code = code + 1
 end
-echo "pair_ff = $pair_now"
-echo "x_par_ff = $worst"
+
+let small_ff = mag(i(vsmall))/(2*pi*probe_hz)*1e15
+let large_ff = mag(i(vlarge))/(2*pi*probe_hz)*1e15
+echo "plate_small_ff = $&small_ff"
+echo "plate_large_ff = $&large_ff"
 .endc
 
 .end

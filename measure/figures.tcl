@@ -307,3 +307,61 @@ proc figures::injection_levels {raw count} {
         inj17_step_worst_mv [measure::worst $steps magnitude] \
         inj17_bow_mv [measure::worst $bows magnitude]
 }
+
+# the divider on the extracted core. raw holds each code's ratio of X to OUT
+# and X's whole capacitance, and two square reference plates (sides in um)
+# give the plate's area and edge capacitance at the corner; plates are the
+# alpha array's drawn capacitors. X's parasitic to ground is what is left of
+# its capacitance below X after the drawn fixed plates and selected groups.
+proc figures::divider {raw plates small_um large_um} {
+    set small [dict get $raw plate_small_ff]
+    set large [dict get $raw plate_large_ff]
+    set area_small [expr {$small_um * $small_um}]
+    set area_large [expr {$large_um * $large_um}]
+    set edge_small [expr {4.0 * $small_um}]
+    set edge_large [expr {4.0 * $large_um}]
+    set det [expr {$area_small * $edge_large - $area_large * $edge_small}]
+    set per_area [expr {($small * $edge_large - $large * $edge_small) / $det}]
+    set per_edge [expr {($area_small * $large - $area_large * $small) / $det}]
+
+    set drawn [dict create ALPHA1 0.0 FIXED 0.0 GROUP1 0.0 GROUP2 0.0 GROUP4 0.0 GROUP8 0.0]
+    dict for {name sizes} $plates {
+        lassign $sizes w l m
+        if {![regexp {^C(ALPHA1|FIXED|GROUP[1248]|DUMMY)_\d+$} $name -> kind]} {
+            error "alpha array plate $name belongs to no part of the divider"
+        }
+        if {$kind eq "DUMMY"} continue
+        dict set drawn $kind [expr {[dict get $drawn $kind] + $m * ($per_area * $w * $l + $per_edge * 2.0 * ($w + $l))}]
+    }
+    dict for {kind value} $drawn {
+        if {$value <= 0} {
+            error "the alpha array has no $kind plates"
+        }
+    }
+
+    set result [dict create]
+    set worst_par -1e9
+    set worst_error 0.0
+    for {set code 0} {$code < 16} {incr code} {
+        set ratio [dict get $raw ratio_code$code]
+        set total [dict get $raw x_total_ff_code$code]
+        set below [dict get $drawn FIXED]
+        foreach bit {0 1 2 3} group {GROUP1 GROUP2 GROUP4 GROUP8} {
+            if {($code >> $bit) & 1} {
+                set below [expr {$below + [dict get $drawn $group]}]
+            }
+        }
+        set par [expr {(1.0 - $ratio) * $total - $below}]
+        set error [expr {100.0 * abs(1.0 / $ratio - (2 + $code)) / (2 + $code)}]
+        dict set result x_par_ff_code$code $par
+        dict set result x_out_ff_code$code [expr {$ratio * $total - [dict get $drawn ALPHA1]}]
+        set worst_par [expr {max($worst_par, $par)}]
+        set worst_error [expr {max($worst_error, $error)}]
+    }
+    dict set result x_par_ff $worst_par
+    dict set result alpha_error_pct $worst_error
+    dict set result alpha1_ff [dict get $drawn ALPHA1]
+    dict set result fixed_ff [dict get $drawn FIXED]
+    dict set result group1_ff [dict get $drawn GROUP1]
+    return $result
+}

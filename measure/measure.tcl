@@ -288,3 +288,45 @@ proc measure::ktc {capacitance celsius} {
     }
     return [expr {sqrt(1.380649e-23 * ($celsius + 273.15) / $capacitance)}]
 }
+
+# capacitors of one subcircuit in a netlist: name -> {w l m}, w and l in um.
+# A cap_cmim line without a readable w or l is an error, not a skipped plate.
+proc measure::read_plates {path subckt} {
+    if {![file readable $path]} {
+        error "no netlist at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set inside 0
+    set plates [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\*?\\*?\\.subckt\\s+$subckt\\s" "$line "]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\*?\*?\.ends} $line]} {
+            break
+        }
+        if {!$inside || ![regexp -nocase {^\s*(x\S+)\s+\S+\s+\S+\s+cap_cmim\s(.*)$} $line -> name rest]} {
+            continue
+        }
+        set sizes [dict create m 1]
+        foreach {key} {w l m} {
+            if {[regexp -nocase "\\m$key=(\\S+)" $rest -> value]} {
+                dict set sizes $key $value
+            }
+        }
+        if {![dict exists $sizes w] || ![dict exists $sizes l]} {
+            error "$name in $path has no w or l"
+        }
+        set w [number [string trimright [dict get $sizes w] uU] "w of $name"]
+        set l [number [string trimright [dict get $sizes l] uU] "l of $name"]
+        set m [number [dict get $sizes m] "m of $name"]
+        dict set plates [string toupper [string range $name 1 end]] [list $w $l $m]
+    }
+    if {!$inside} {
+        error "$path holds no subcircuit $subckt"
+    }
+    return $plates
+}

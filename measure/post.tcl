@@ -93,6 +93,16 @@ switch -- $bench {
         dict set result ktc_adc_uv [expr {1e6 * [measure::ktc 1e-12 $env(SIGNOFF_TEMP)] / 8.0}]
         emit [dict merge $result [figures::op_deviations $raw {""}]]
     }
+    core_divider {
+        set names {plate_small_ff plate_large_ff}
+        for {set code 0} {$code < 16} {incr code} {
+            lappend names ratio_code$code x_total_ff_code$code
+        }
+        set netlist [file join [file dirname [info script]] .. build netlist alpha_array.spice]
+        set plates [measure::read_plates $netlist alpha_array]
+        # the bench's reference plates are 4 um and 8 um squares
+        emit [figures::divider [measure::read_log $log $names] $plates 4.0 8.0]
+    }
     default {
         error "no figures for bench '$bench'"
     }

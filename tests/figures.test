@@ -353,6 +353,59 @@ test injection-missing {a level missing from the run fails} -body {
     figures::injection_levels $raw 17
 } -returnCodes error -match glob -result {*step_mv_16*}
 
+# a divider with 1.5 fF/um2 and 0.04 fF/um of edge, plates read from a case netlist
+proc plate_ff {side} {
+    expr {1.5 * $side * $side + 0.04 * 4 * $side}
+}
+
+proc divider_raw {parasitic} {
+    set alpha1 [expr {2 * [plate_ff 6]}]
+    set fixed [expr {2 * [plate_ff 5]}]
+    set unit [expr {2 * [plate_ff 4]}]
+    set raw [dict create plate_small_ff [plate_ff 4] plate_large_ff [plate_ff 8]]
+    for {set code 0} {$code < 16} {incr code} {
+        set below [expr {$fixed + $code * $unit + $parasitic}]
+        dict set raw ratio_code$code [expr {$alpha1 / ($alpha1 + $below)}]
+        dict set raw x_total_ff_code$code [expr {$alpha1 + $below}]
+    }
+    return $raw
+}
+
+set divider_plates [measure::read_plates [file join [file dirname [info script]] cases divider_netlist.spice] alpha_array]
+
+test divider-plates {only the alpha array's plates are read, m counted} -body {
+    list [dict size $divider_plates] [dict get $divider_plates CGROUP8_1]
+} -result {10 {4.0 4.0 16.0}}
+
+test divider-parasitic {a constant 12 fF below X is found at every code} -body {
+    set result [figures::divider [divider_raw 12.0] $divider_plates 4.0 8.0]
+    list [near [dict get $result x_par_ff] 12.0 1e-6] [near [dict get $result x_par_ff_code15] 12.0 1e-6] \
+        [near [dict get $result x_out_ff_code3] 0.0 1e-6]
+} -result {1 1 1}
+
+test divider-error {the worst relative error of 1 + alpha against 2 + code} -body {
+    set raw [divider_raw 0.0]
+    set alpha1 [expr {2 * [plate_ff 6]}]
+    set fixed [expr {2 * [plate_ff 5]}]
+    set unit [expr {2 * [plate_ff 4]}]
+    set expected [expr {100.0 * abs(1.0 + ($fixed + 15 * $unit) / $alpha1 - 17.0) / 17.0}]
+    near [dict get [figures::divider $raw $divider_plates 4.0 8.0] alpha_error_pct] $expected 1e-9
+} -result 1
+
+test divider-no-group {a netlist without a group's plates fails} -body {
+    figures::divider [divider_raw 0.0] [dict remove $divider_plates CGROUP4_1] 4.0 8.0
+} -returnCodes error -match glob -result {*GROUP4*}
+
+test divider-missing-code {a code missing from the run fails} -body {
+    set raw [divider_raw 0.0]
+    dict unset raw x_total_ff_code9
+    figures::divider $raw $divider_plates 4.0 8.0
+} -returnCodes error -match glob -result {*code9*}
+
+test divider-no-subckt {a netlist without the alpha array fails} -body {
+    measure::read_plates [file join [file dirname [info script]] cases divider_netlist.spice] nokit_array
+} -returnCodes error -match glob -result {*no subcircuit*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -2,21 +2,7 @@ ota_a2 open-loop and reset-loop ac
 
 vsup vdd 0 dc {vdd} pwl(0 0 5u {vdd})
 
-* bias stand-ins
-xbp vbp vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1
-ibp vbp 0 1u
-xbc vbpc vbpc vdd vdd sg13_hv_pmos w=0.5u l=6u ng=1
-ibc vbpc 0 1u
-
-* open loop into 1.7 pF, inp at 0.75 V and out held at 1.5 V
-* the inductor closes the loop at dc only, through a bench level shift
-vin inp 0 dc 0.75 ac 1
-xol inp innol out vbp vbpc vdd 0 ota_a2
-eshift fb 0 out 0 1
-vshift fb fbs 0.75
-ldc fbs innol 1g
-cdc innol 0 1
-cl out 0 1.7p
+.include ota_a2_open.inc
 
 * open loop at both ends of the output range, 0.35 V and vdd - 0.45 V
 vinlo inlo 0 dc 0.5 ac 1

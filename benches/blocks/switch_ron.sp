@@ -8,8 +8,8 @@ rlow low_src low 1k
 
 * sum_reset, SUM 0.4 to 1.0 V, its gate level from the bias bank
 iref vdd iref 5u
-xbank vdd iref vbn vbnc vbp vbpc 0 biasbank
-xsum sum_node sum_out1 low vbp vdd 0 sum_reset
+xbank vdd iref vbn_bank vbnc_bank vbp_bank vbpc_bank 0 biasbank
+xsum sum_node sum_out1 low vbp_bank vdd 0 sum_reset
 vsum sum_node 0 0.7
 vsum_test sum_out1 sum_node 10m
 
@@ -18,21 +18,22 @@ xreset reset_out2 reset_x low low low low high low vdd 0 alpha_array
 vreset reset_x 0 0.7
 vreset_test reset_out2 reset_x 10m
 
-* code switches, code 15 for the ground side, code 0 for the X side
-xground ground_out2 ground_x high high high high low high vdd 0 alpha_array
-vground_x ground_x 0 0.7
-vground_out2 ground_out2 0 0.7
-vground1 xground.bottom1 0 10m
-vground2 xground.bottom2 0 10m
-vground4 xground.bottom4 0 10m
-vground8 xground.bottom8 0 10m
-xshort short_out2 short_x low low low low low high vdd 0 alpha_array
-vshort_x short_x 0 0.7
-vshort_out2 short_out2 0 0.7
-vshort1 xshort.bottom1 short_x 10m
-vshort2 xshort.bottom2 short_x 10m
-vshort4 xshort.bottom4 short_x 10m
-vshort8 xshort.bottom8 short_x 10m
+* select switches at code 15, X 0.5 to 1.2 V, each group held 10 mV above X
+xselect select_out2 select_x high high high high low high vdd 0 alpha_array
+vselect_x select_x 0 0.7
+vselect_out2 select_out2 0 0.7
+vselect1 xselect.group1 select_x 10m
+vselect2 xselect.group2 select_x 10m
+vselect4 xselect.group4 select_x 10m
+vselect8 xselect.group8 select_x 10m
+
+* each group's pole through its select switch, X driven at its level
+xpole pole_out2 pole_x high high high high low high vdd 0 alpha_array
+vpole pole_x 0 dc 0.7 ac 1
+vpole_out2 pole_out2 0 0.7
+
+* A2's unity-gain frequency w2 in the same run
+.include ota_a2_open.inc
 
 * CFB to VOB in reset, VOB 0.4 to 0.6 V
 xbase base_cfb base_sw2 base_col base_vob base_out base_sample high low low high high vdd 0 cds_switch
@@ -77,23 +78,47 @@ vadc_col adc_col 0 1.5
 vadc_vob adc_vob 0 0.5
 
 .control
-op
-let ron_ground1_ohm = 0.01/abs(i(vground1))
-let ron_ground2_ohm = 0.01/abs(i(vground2))
-let ron_ground4_ohm = 0.01/abs(i(vground4))
-let ron_ground8_ohm = 0.01/abs(i(vground8))
-let ron_short1_ohm = 0.01/abs(i(vshort1))
-let ron_short8_ohm = 0.01/abs(i(vshort8))
-let group8_pole_mhz = 1e-6/(2*pi*ron_ground8_ohm*800e-15)
-print ron_ground1_ohm ron_ground2_ohm ron_ground4_ohm ron_ground8_ohm group8_pole_mhz
+dc vselect_x 0.5 1.2 0.01
+let ron_select1_ohm = vecmax(0.01/abs(i(vselect1)))
+let ron_select2_ohm = vecmax(0.01/abs(i(vselect2)))
+let ron_select4_ohm = vecmax(0.01/abs(i(vselect4)))
+let ron_select8_ohm = vecmax(0.01/abs(i(vselect8)))
+print ron_select1_ohm ron_select2_ohm ron_select4_ohm ron_select8_ohm
 
-dc vshort_x 0.5 1.0 0.01
-let ron_short_ohm = vecmax(0.01/abs(i(vshort1)))
-let ron_short8 = vecmax(0.01/abs(i(vshort8)))
-if ron_short8 > ron_short_ohm
-  let ron_short_ohm = ron_short8
+* each group's -3 dB point at X levels 0.5 to 1.2 V, the lowest kept; the
+* minima stay in shell variables because every ac run starts a new plot
+set low1 = 1e15
+set low2 = 1e15
+set low4 = 1e15
+set low8 = 1e15
+foreach level 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2
+  alter vpole dc = $level
+  ac dec 20 100k 100g
+  meas ac pole_1 when vdb(xpole.group1)=-3.0103
+  meas ac pole_2 when vdb(xpole.group2)=-3.0103
+  meas ac pole_4 when vdb(xpole.group4)=-3.0103
+  meas ac pole_8 when vdb(xpole.group8)=-3.0103
+  if pole_1 < $low1
+    set low1 = "$&pole_1"
+  end
+  if pole_2 < $low2
+    set low2 = "$&pole_2"
+  end
+  if pole_4 < $low4
+    set low4 = "$&pole_4"
+  end
+  if pole_8 < $low8
+    set low8 = "$&pole_8"
+  end
 end
-print ron_short_ohm
+meas ac w2 when vdb(out)=0
+let w2_mhz = w2/1e6
+let pole1_mhz = $low1/1e6
+let pole2_mhz = $low2/1e6
+let pole4_mhz = $low4/1e6
+let pole8_mhz = $low8/1e6
+let select_pole_over_w2 = min(min($low1, $low2), min($low4, $low8))/w2
+print w2_mhz pole1_mhz pole2_mhz pole4_mhz pole8_mhz select_pole_over_w2
 
 dc vsum 0.4 1.0 0.01
 let ron_sum_reset_ohm = vecmax(0.01/abs(i(vsum_test)))
