@@ -559,22 +559,22 @@ output's: the loop adds 0.04 us at ss_hot.
      - plan
      - measured at ss_hot
    * - SUM in reset, frozen at the sampling edge (kT/C on SUM included)
-     - 55 uV and 79 uV
+     - 150 uV
      - 149 uV
    * - column in reset (pixel, column load, transfer gate)
-     - 42 uV
+     - 160 uV
      - 158 uV
    * - CFB in reset
-     - not budgeted
+     - 15 uV
      - 13 uV
    * - amplify phase, held on the ADC capacitor (A1, A2, ADC kT/C)
-     - 58 uV, 26 uV and 9 uV
+     - 130 uV
      - 127 uV
    * - total, added as uncorrelated
-     - 130 uV
+     - 255 uV
      - 252 uV
 
-The column term grew with the pixel that fits a 6 um pitch: its small source
+The column term is set by the pixel that fits a 6 um pitch: its small source
 follower's 1/f noise is integrated from 1 kHz, which correlated double
 sampling would partly cancel in a real readout. At the pixel's conversion
 gain at the column (17 to 21 uV per electron) the total is 11 to 15
