@@ -237,23 +237,59 @@ proc arrays::strip_under {device k to} {
     contact 1 3 [lindex [dict get $device strips] $k] $to
 }
 
+# TopMetal2 down to a lower metal: TopVia2, TopVia1 and the stacked cuts
+proc arrays::top_stack {low xc yc} {
+    patch via6 $xc $yc 1.9 1.9
+    patch via5 $xc $yc 0.62 0.62
+    patch metal5 $xc $yc 0.8 0.8
+    contact $low 5 $xc $yc
+}
+
+# whether a TopMetal1 join from x1 to x2 at a row passes over the track of
+# another net where one of the two is X
+proc arrays::under_track {tracks net x1 x2 row} {
+    dict for {x track} $tracks {
+        lassign $track other top
+        if {$other ne $net && "X" in [list $net $other] && $row <= $top
+                && $x > min($x1, $x2) - 1.5 && $x < max($x1, $x2) + 1.5} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc draw_alpha_array {} {
-    # switch sizes as in the schematic: total width, fingers
+    # capacitor sides; alpha1 and the fixed pair are trimmed from the
+    # extracted core
+    set alpha1_side 5.84
+    set fixed_side 4.96
+    set unit_side 5.72
+
+    # switch sizes as in the schematic: total width, fingers. The group
+    # slices go west to east in this order, each select within the span of
+    # its group's bus
     set reset_w 4.0
     set reset_nf 2
     set dummy_w 2.0
     set dummy_nf 1
-    set ground {1 {1.0 1} 2 {2.0 2} 4 {4.0 2} 8 {8.0 4}}
-    set short_w 0.5
+    set select {8 {6.4 4} 1 {0.8 1} 2 {1.6 2} 4 {3.2 2}}
+    set rest_w 0.5
     set inverter_nw 0.5
     set inverter_pw 1.0
     set nlength 0.45
     set plength 0.4
 
-    set side 5.72
-    set plate [expr {$side + 1.2}]
+    # the pitch follows the group unit alone, so that a trim of alpha1 or the
+    # fixed pair moves no wire
+    set plate [expr {$unit_side + 1.2}]
     set pitch_x [expr {$plate + 4.0}]
     set pitch_y [expr {$plate + 1.2}]
+    set largest [expr {2.0 * ($pitch_y - $plate / 2.0) - 1.8}]
+    foreach side [list $alpha1_side $fixed_side] {
+        if {$side > $largest} {
+            error "alpha_array: a side of $side um is over the $largest um that the pitch allows"
+        }
+    }
     set ring 3.0
 
     cellname create alpha_array
@@ -261,124 +297,177 @@ proc draw_alpha_array {} {
     box values 0 0 0 0
 
     # columns west to east, rows south to north; point-symmetric about the
-    # centre. A alpha1, F fixed, D dummy, digits the groups. Each alpha1 unit
-    # sits in a corner with VSS plates around it, because an off group beside
-    # OUT2 would add to alpha1
+    # centre. A alpha1, F fixed, D dummy, digits the groups. X takes the
+    # centre, so that one short track joins it to the switches
     set columns {
-        {A F 8 8 8 8}
-        {D 8 8 8 8 1}
-        {4 4 4 4 2 2}
-        {2 2 4 4 4 4}
         {1 8 8 8 8 D}
-        {8 8 8 8 F A}
+        {8 8 8 8 2 2}
+        {4 4 A F 4 4}
+        {4 4 F A 4 4}
+        {2 2 8 8 8 8}
+        {D 8 8 8 8 1}
     }
-    set nets {A OUT2 F VSS D VSS 1 BOTTOM1 2 BOTTOM2 4 BOTTOM4 8 BOTTOM8}
+    set top_nets {A X F X D VSS 1 GROUP1 2 GROUP2 4 GROUP4 8 GROUP8}
     set names {A CALPHA1 F CFIXED D CDUMMY 1 CGROUP1 2 CGROUP2 4 CGROUP4 8 CGROUP8}
-    set channel_order {OUT2 BOTTOM8 BOTTOM4 BOTTOM2 BOTTOM1}
-    set gap 4.0
+    set sides [dict create A $alpha1_side F $fixed_side 1 $unit_side 2 $unit_side 4 $unit_side \
+        8 $unit_side D $unit_side]
+
+    # where the top plates leave: a unit, then down (TopVia2 and a TopMetal2
+    # track south from the bottom row) or east or west (a TopMetal1 tab and
+    # TopVia1 to a Metal5 track down the gap). Between grounded bottom plates
+    # the Metal5 tracks do not see each other, which TopMetal2 tracks would.
+    # Touching units of a net are joined on TopMetal1
+    set exits {
+        X      3 3 east
+        GROUP8 1 2 west
+        GROUP8 6 2 west
+        GROUP4 3 5 west
+        GROUP4 3 1 west
+        GROUP4 4 1 east
+        GROUP2 2 5 west
+        GROUP2 5 1 down
+        GROUP1 1 1 down
+        GROUP1 6 6 east
+    }
     set edge_x [expr {3.5 * $pitch_x + $plate / 2.0}]
     set edge_y [expr {3.5 * $pitch_y + $plate / 2.0}]
     set ring_x [expr {$edge_x + 3.0 + $ring / 2.0}]
     set ring_y [expr {$edge_y + 3.0 + $ring / 2.0}]
-    set spine_y [expr {-2.5 * $pitch_y}]
-    set outside_x [expr {$ring_x + $ring / 2.0 + 1.0}]
 
+    # units
+    set grid [dict create]
     set places [dict create]
-    set tracks {}
     set counts [dict create]
     set column 0
     foreach pattern $columns {
         incr column
         set x [expr {($column - 3.5) * $pitch_x}]
-
-        # two tracks east of the column 2 um apart, the southmost group's
-        # nearest, and a lone one on the side toward the array centre, off
-        # the ring and the alpha1 corners; the tabs cross no track only while
-        # each group is one run
-        set order {}
-        foreach kind $pattern {
-            set net [dict get $nets $kind]
-            if {$net in {VSS OUT2} || $net eq [lindex $order end]} continue
-            if {$net in $order} {
-                error "alpha_array: $net is split in column $column"
-            }
-            lappend order $net
-        }
-        if {[llength $order] > 2} {
-            error "alpha_array: column $column needs more than two tracks"
-        }
-        set track_x [dict create]
-        set offsets [list 0.8 [expr {$gap - 0.8}]]
-        if {[llength $order] == 1 && $x < 0} {
-            set offsets [lrange $offsets 1 1]
-        }
-        foreach net $order offset $offsets {
-            dict set track_x $net [expr {$x + $plate / 2.0 + $offset}]
-        }
-
-        set north [dict create]
-        set top_row 0
         set row 0
         foreach kind $pattern {
             incr row
             set y [expr {($row - 3.5) * $pitch_y}]
-            set net [dict get $nets $kind]
+            dict set grid $column,$row $kind
             set name [dict get $names $kind]
             dict incr counts $name
-            arrays::unit ${name}_[dict get $counts $name] $side $x $y
+            arrays::unit ${name}_[dict get $counts $name] [dict get $sides $kind] $x $y
             if {$kind ne "D"} {
                 dict lappend places $kind $x $y
-                arrays::patch via6 $x $y 1.9 1.9
-                set top_row $row
             }
-            if {$net eq "VSS"} {
-                # strap to the ring dummy beside it
-                if {$row == 1 || $row == 6} {
-                    set reach_x $x
-                    set reach_y [expr {$y + ($row == 1 ? -1 : 1) * $pitch_y}]
-                } else {
-                    set reach_x [expr {$x + ($column == 1 ? -1 : 1) * $pitch_x}]
-                    set reach_y $y
-                }
-                set layers [expr {$kind eq "D" ? {metal5 metal6} : {metal5}}]
-                foreach layer $layers {
-                    arrays::rect $layer [expr {min($x, $reach_x) - 1.0}] [expr {min($y, $reach_y) - 1.0}] \
-                        [expr {max($x, $reach_x) + 1.0}] [expr {max($y, $reach_y) + 1.0}]
-                }
-                continue
-            }
-            if {$net eq "OUT2" && $row == 1} {
-                # west, then down the west channel beside the ring dummies
-                set reach [expr {$x - $plate / 2.0 - $gap + 0.8}]
-                arrays::rect metal5 [expr {$reach - 0.2}] [expr {$y - 0.2}] $x [expr {$y + 0.2}]
-                lappend tracks OUT2 $reach [expr {$y + 0.2}]
-                continue
-            }
-            if {$net eq "OUT2"} {
-                # north, east along the top row and down outside the ring
-                set level [expr {$y + $plate / 2.0 + 0.6}]
-                arrays::rect metal5 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$level + 0.2}]
-                arrays::rect metal5 [expr {$x - 0.2}] [expr {$level - 0.2}] [expr {$outside_x + 0.2}] [expr {$level + 0.2}]
-                lappend tracks OUT2 $outside_x [expr {$level + 0.2}]
-                continue
-            }
-            set reach [dict get $track_x $net]
-            arrays::rect metal5 $x [expr {$y - 0.2}] [expr {$reach + 0.2}] [expr {$y + 0.2}]
-            dict set north $net [expr {$y + 0.2}]
         }
-        dict for {net top} $north {
-            lappend tracks $net [dict get $track_x $net] $top
-        }
-
-        # top plates: a TopMetal2 column over the units
-        arrays::rect metal7 [expr {$x - 1.0}] [expr {$spine_y - 1.0}] [expr {$x + 1.0}] \
-            [expr {($top_row - 3.5) * $pitch_y + 1.0}]
     }
     arrays::check_centroids alpha_array $places 0.0 0.0
 
-    # spine along row 1
-    set drop_x [expr {-3.0 * $pitch_x + 1.0}]
-    arrays::rect metal7 [expr {$drop_x - 1.0}] [expr {$spine_y - 1.0}] [expr {2.5 * $pitch_x + 1.0}] [expr {$spine_y + 1.0}]
+    # tracks: one net a place, from its northmost exit down into the channel
+    set tracks [dict create]
+    foreach {net column row how} $exits {
+        if {[dict get $top_nets [dict get $grid $column,$row]] ne $net} {
+            error "alpha_array: exit $column,$row is not on $net"
+        }
+        set x [expr {($column - 3.5) * $pitch_x}]
+        set y [expr {($row - 3.5) * $pitch_y}]
+        set offset [dict get {down 0.0 east 0.5 west -0.5} $how]
+        set track_x [format %.3f [expr {$x + $offset * $pitch_x}]]
+        if {$how eq "down"} {
+            arrays::patch via6 $x $y 1.9 1.9
+            set layer metal7
+        } else {
+            arrays::rect metal6 $x [expr {$y - 0.95}] [expr {$track_x + $offset * 1.9}] [expr {$y + 0.95}]
+            arrays::patch via5 $track_x $y 0.62 0.62
+            arrays::patch metal5 $track_x $y 0.8 0.8
+            set layer metal5
+        }
+        if {[dict exists $tracks $track_x]} {
+            lassign [dict get $tracks $track_x] other top
+            if {$other ne $net} {
+                error "alpha_array: $net and $other share the track at $track_x"
+            }
+            set row [expr {max($row, $top)}]
+        }
+        dict set tracks $track_x [list $net $row $layer]
+    }
+
+    # TopMetal1 joins, and a walk from the exits that every unit must meet
+    set links [dict create]
+    dict for {cell kind} $grid {
+        set net [dict get $top_nets $kind]
+        if {$net eq "VSS"} continue
+        lassign [split $cell ,] column row
+        set x [expr {($column - 3.5) * $pitch_x}]
+        set y [expr {($row - 3.5) * $pitch_y}]
+        foreach {east north} {1 0 0 1} {
+            set next [expr {$column + $east}],[expr {$row + $north}]
+            if {![dict exists $grid $next] || [dict get $top_nets [dict get $grid $next]] ne $net} continue
+            set next_x [expr {$x + $east * $pitch_x}]
+            set next_y [expr {$y + $north * $pitch_y}]
+            if {[arrays::under_track $tracks $net $x $next_x [expr {max($row, $row + $north)}]]} continue
+            arrays::rect metal6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$next_x + 0.95}] [expr {$next_y + 0.95}]
+            dict lappend links $cell $next
+            dict lappend links $next $cell
+        }
+    }
+    set reached [dict create]
+    set queue {}
+    foreach {net column row how} $exits {
+        lappend queue $column,$row
+    }
+    while {[llength $queue]} {
+        set queue [lassign $queue cell]
+        if {[dict exists $reached $cell]} continue
+        dict set reached $cell 1
+        if {[dict exists $links $cell]} {
+            lappend queue {*}[dict get $links $cell]
+        }
+    }
+    dict for {cell kind} $grid {
+        if {$kind ne "D" && ![dict exists $reached $cell]} {
+            error "alpha_array: unit $cell of [dict get $top_nets $kind] reaches no exit"
+        }
+    }
+
+    # bottom plates: every one but alpha1's joined up its column on Metal5
+    # and to the ring dummies at both ends
+    set column 0
+    foreach pattern $columns {
+        incr column
+        set x [expr {($column - 3.5) * $pitch_x}]
+        set kinds [concat D $pattern D]
+        for {set row 0} {$row <= 6} {incr row} {
+            if {"A" in [lrange $kinds $row [expr {$row + 1}]]} continue
+            set y [expr {($row - 3.5) * $pitch_y}]
+            arrays::rect metal5 [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$y + $pitch_y}]
+        }
+    }
+
+    # alpha1's bottom plates to OUT2: Via4 keeps 0.81 um from a MIM, so it
+    # sits in the gap beside the plate, and Metal4 runs back under the plate
+    # and down the column under grounded plates, shielded from every top plate
+    set out2_tracks {}
+    dict for {cell kind} $grid {
+        if {$kind ne "A"} continue
+        lassign [split $cell ,] column row
+        set x [expr {($column - 3.5) * $pitch_x}]
+        set y [expr {($row - 3.5) * $pitch_y}]
+        set outward [expr {$x < 0 ? -1 : 1}]
+        set via_x [expr {$x + $outward * ($alpha1_side / 2.0 + 1.1)}]
+        set under_x [expr {$x + $outward * 2.2}]
+        arrays::rect metal5 $x [expr {$y - 0.4}] [expr {$via_x + $outward * 0.2}] [expr {$y + 0.4}]
+        arrays::contact 4 5 $via_x $y
+        arrays::rect metal4 $via_x [expr {$y - 0.2}] $under_x [expr {$y + 0.2}]
+        lappend out2_tracks $under_x [expr {$y + 0.2}]
+    }
+
+    # inner dummies: top plate to the ring dummy beside
+    dict for {cell kind} $grid {
+        if {$kind ne "D"} continue
+        lassign [split $cell ,] column row
+        if {$row ni {1 6}} {
+            error "alpha_array: dummy $cell is not on the bottom or top row"
+        }
+        set x [expr {($column - 3.5) * $pitch_x}]
+        set y [expr {($row - 3.5) * $pitch_y}]
+        set reach [expr {$row == 1 ? $y - $pitch_y : $y + $pitch_y}]
+        arrays::rect metal6 [expr {$x - 1.0}] [expr {min($y, $reach)}] [expr {$x + 1.0}] [expr {max($y, $reach)}]
+    }
 
     # dummy ring
     for {set row 0} {$row < 8} {incr row} {
@@ -387,7 +476,7 @@ proc draw_alpha_array {} {
             set x [expr {($column - 3.5) * $pitch_x}]
             set y [expr {($row - 3.5) * $pitch_y}]
             dict incr counts CDUMMY
-            arrays::unit CDUMMY_[dict get $counts CDUMMY] $side $x $y
+            arrays::unit CDUMMY_[dict get $counts CDUMMY] $unit_side $x $y
             if {$row == 0} {
                 set far_x $x
                 set far_y [expr {-$ring_y}]
@@ -409,20 +498,19 @@ proc draw_alpha_array {} {
     }
     arrays::vss_ring -$ring_x -$ring_y $ring_x $ring_y $ring
 
-    # channel buses under the ring, OUT2 first and clear of the others,
+    # channel buses under the ring, OUT2 first and clear of the groups,
     # which cross it only at right angles
     set channel_top [expr {-$ring_y - $ring / 2.0 - 1.2}]
-    set bus_y [dict create]
-    set y $channel_top
-    foreach net $channel_order {
+    set bus_y [dict create OUT2 $channel_top]
+    set y [expr {$channel_top - 3.0}]
+    foreach net {GROUP8 GROUP4 GROUP2 GROUP1} {
         dict set bus_y $net $y
-        set y [expr {$y - ($net eq "OUT2" ? 3.0 : 1.5)}]
+        set y [expr {$y - 1.5}]
     }
 
-    # switches: Metal3 buses over a row of NMOS, the VSS rail, then the PMOS
-    # row on its VDD rail. X runs alone above the switches and the bottom
-    # plates and OUT2 under them, because whatever couples to X adds to a
-    # group or to alpha1
+    # switches: Metal3 lanes over a row of NMOS, the VSS rail, then the PMOS
+    # row on its VDD rail. X runs alone above the switches, and the groups
+    # and OUT2 under them
     set x_lane [expr {$y - 0.5}]
     set gate_lane [expr {$x_lane - 2.0}]
     set code_lane [expr {$gate_lane - 0.8}]
@@ -434,56 +522,64 @@ proc draw_alpha_array {} {
     set vdd_y [expr {$pmos_y - 0.8}]
     set south [expr {$vdd_y - 1.0}]
     set west [expr {-$ring_x - $ring / 2.0}]
+    set start_x [expr {$west + 2.5}]
 
+    # X sits on the inner strip of the reset switch, OUT2 on the outer two
     set risers [dict create]
-    set x [expr {$drop_x + 2.5}]
+    set x_strips {}
+    set x [expr {$start_x + 2.5}]
     set reset [arrays::mos MRESET sg13_hv_nmos $reset_w $reset_nf $nlength $x $nmos_y]
-    for {set k 0} {$k <= $reset_nf} {incr k 2} {
-        arrays::strip_riser $reset $k $x_lane
-    }
-    for {set k 1} {$k <= $reset_nf} {incr k 2} {
-        arrays::strip_under $reset $k $under_y
+    for {set k 0} {$k <= $reset_nf} {incr k} {
+        if {$k % 2} {
+            arrays::strip_riser $reset $k $x_lane
+            lappend x_strips [lindex [dict get $reset strips] $k]
+        } else {
+            arrays::strip_under $reset $k $under_y
+        }
     }
     dict set risers OUT2 [expr {$x - 0.6}]
     arrays::riser [dict get $reset gate_x] [dict get $reset gate_y] $gate_lane
     set p1e_x [dict get $reset gate_x]
-    set out2_east [lindex [dict get $reset strips] [expr {$reset_nf - 1 + $reset_nf % 2}]]
+    set out2_east [lindex [dict get $reset strips] [expr {$reset_nf - $reset_nf % 2}]]
 
     set x [expr {[dict get $reset gate_x] + 1.2}]
     set dummy [arrays::mos MDUMMY sg13_hv_nmos $dummy_w $dummy_nf $nlength $x $nmos_y]
     for {set k 0} {$k <= $dummy_nf} {incr k} {
         arrays::strip_riser $dummy $k $x_lane
+        lappend x_strips [lindex [dict get $dummy strips] $k]
     }
     arrays::riser [dict get $dummy gate_x] [dict get $dummy gate_y] $code_lane
     set p1eb_x [dict get $dummy gate_x]
     arrays::rect metal3 $west [expr {$under_y - 0.2}] [expr {$out2_east + 0.2}] [expr {$under_y + 0.2}]
-    set drops [list P1E $p1e_x $gate_lane P1EB $p1eb_x $code_lane]
+    set pins [list P1E $p1e_x $gate_lane P1EB $p1eb_x $code_lane]
 
-    # one slice a group: short, ground, inverter
+    # one slice a group: select, rest, inverter. The select switch has X on
+    # its inner strips, shared by two fingers, and the group on the outer
     set x [expr {$p1eb_x + 1.5}]
-    set bit 0
-    foreach {group size} $ground {
+    foreach {group size} $select {
+        set bit [dict get {1 0 2 1 4 2 8 3} $group]
         set code A$bit
-        set net BOTTOM$group
-        lassign $size ground_w ground_nf
-        set short [arrays::mos MSHORT$group sg13_hv_nmos $short_w 1 $nlength $x $nmos_y]
-        arrays::strip_riser $short 0 $x_lane
-        arrays::strip_under $short 1 $under_y
-        dict set risers $net [expr {[dict get $short gate_x] + 0.6}]
-        arrays::riser [dict get $short gate_x] [dict get $short gate_y] $gate_lane
-
-        set x [expr {[dict get $short gate_x] + 1.2}]
-        set grounding [arrays::mos MGROUND$group sg13_hv_nmos $ground_w $ground_nf $nlength $x $nmos_y]
-        for {set k 0} {$k <= $ground_nf} {incr k} {
-            if {$k % 2 == 0} {
-                arrays::strip_under $grounding $k $under_y
+        set net GROUP$group
+        lassign $size select_w select_nf
+        set switch [arrays::mos MSELECT$group sg13_hv_nmos $select_w $select_nf $nlength $x $nmos_y]
+        for {set k 0} {$k <= $select_nf} {incr k} {
+            if {$k % 2} {
+                arrays::strip_riser $switch $k $x_lane
+                lappend x_strips [lindex [dict get $switch strips] $k]
             } else {
-                arrays::strip_down $grounding $k $rail_y
+                arrays::strip_under $switch $k $under_y
             }
         }
-        arrays::riser [dict get $grounding gate_x] [dict get $grounding gate_y] $code_lane
+        dict set risers $net [expr {[dict get $switch gate_x] + 0.6}]
+        arrays::riser [dict get $switch gate_x] [dict get $switch gate_y] $code_lane
 
-        set x [expr {[dict get $grounding gate_x] + 1.0}]
+        set x [expr {[dict get $switch gate_x] + 1.2}]
+        set rest [arrays::mos MREST$group sg13_hv_nmos $rest_w 1 $nlength $x $nmos_y]
+        arrays::strip_under $rest 0 $under_y
+        arrays::strip_down $rest 1 $rail_y
+        arrays::riser [dict get $rest gate_x] [dict get $rest gate_y] $gate_lane
+
+        set x [expr {[dict get $rest gate_x] + 1.0}]
         set inverter [arrays::mos MINVERT${bit}_N sg13_hv_nmos $inverter_nw 1 $nlength $x $nmos_y]
         arrays::strip_riser $inverter 0 $gate_lane
         arrays::strip_down $inverter 1 $rail_y
@@ -498,18 +594,19 @@ proc draw_alpha_array {} {
         arrays::strip_down $pull_up 1 [expr {$vdd_y + 0.4}]
 
         set code_x [expr {[dict get $pull_up gate_x] + 0.8}]
-        set short_x [lindex [dict get $short strips] 1]
-        set ground_east [lindex [dict get $grounding strips] [expr {$ground_nf - $ground_nf % 2}]]
-        arrays::rect metal3 [expr {$short_x - 0.2}] [expr {$under_y - 0.2}] [expr {$ground_east + 0.2}] [expr {$under_y + 0.2}]
-        arrays::rect metal3 [expr {[dict get $short gate_x] - 0.2}] [expr {$gate_lane - 0.2}] [expr {$drain + 0.2}] [expr {$gate_lane + 0.2}]
-        arrays::rect metal3 [expr {[dict get $grounding gate_x] - 0.2}] [expr {$code_lane - 0.2}] [expr {$code_x + 0.2}] [expr {$code_lane + 0.2}]
-        lappend drops $code $code_x $code_lane
-        set x_last [lindex [dict get $short strips] 0]
+        set group_west [lindex [dict get $switch strips] 0]
+        set rest_x [lindex [dict get $rest strips] 0]
+        arrays::rect metal3 [expr {$group_west - 0.2}] [expr {$under_y - 0.2}] [expr {$rest_x + 0.2}] [expr {$under_y + 0.2}]
+        arrays::rect metal3 [expr {[dict get $rest gate_x] - 0.2}] [expr {$gate_lane - 0.2}] [expr {$drain + 0.2}] [expr {$gate_lane + 0.2}]
+        arrays::rect metal3 [expr {[dict get $switch gate_x] - 0.2}] [expr {$code_lane - 0.2}] [expr {$code_x + 0.2}] [expr {$code_lane + 0.2}]
+        lappend pins $code $code_x $code_lane
         set x [expr {$code_x + 1.5}]
-        incr bit
     }
     set block_east $x
-    arrays::rect metal3 [expr {$drop_x - 0.2}] [expr {$x_lane - 0.2}] [expr {$x_last + 0.2}] [expr {$x_lane + 0.2}]
+    set tie_x [expr {$ring_x - 3.0}]
+    if {$block_east > $tie_x - 1.0} {
+        error "alpha_array: the switches reach past the VSS tie"
+    }
 
     # rails: VSS ties under the NMOS, VDD tap in one well under the PMOS
     arrays::rect metal1 $west [expr {$rail_y - 1.0}] $block_east $rail_y
@@ -520,14 +617,33 @@ proc draw_alpha_array {} {
     arrays::rect nsc [expr {$west + 0.7}] [expr {$vdd_y - 0.2}] [expr {$block_east - 0.7}] [expr {$vdd_y + 0.2}]
     arrays::rect metal1 [expr {$west + 0.4}] [expr {$vdd_y - 0.4}] [expr {$block_east - 0.4}] [expr {$vdd_y + 0.4}]
 
-    # channel: bottom plate tracks come down on Metal5 to Metal4 buses, and
-    # Metal2 risers take each bus to its switch
+    # channel: OUT2 comes down on Metal4, the top-plate tracks on Metal5 or
+    # TopMetal2, each to its Metal4 bus, and Metal2 risers take each bus to
+    # its switches
     set spans [dict create]
-    foreach {net x top} $tracks {
-        set y [dict get $bus_y $net]
-        arrays::rect metal5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $top
-        arrays::patch via4 $x $y 0.26 0.26
-        dict lappend spans $net $x
+    foreach {x top} $out2_tracks {
+        set y [dict get $bus_y OUT2]
+        arrays::rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $top
+        dict lappend spans OUT2 $x
+    }
+    set x_ends [list [expr {$west + 1.0}] {*}$x_strips]
+    dict for {x track} $tracks {
+        lassign $track net row layer
+        set y [expr {$net eq "X" ? $x_lane : [dict get $bus_y $net]}]
+        set low [expr {$net eq "X" ? 3 : 4}]
+        set top [expr {($row - 3.5) * $pitch_y}]
+        if {$layer eq "metal7"} {
+            arrays::rect metal7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$top + 1.0}]
+            arrays::top_stack $low $x $y
+        } else {
+            arrays::rect metal5 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $top
+            arrays::contact $low 5 $x $y
+        }
+        if {$net eq "X"} {
+            lappend x_ends $x
+        } else {
+            dict lappend spans $net $x
+        }
     }
     dict for {net x} $risers {
         set y [dict get $bus_y $net]
@@ -542,34 +658,30 @@ proc draw_alpha_array {} {
             [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.25}]
     }
 
-    # grounded shield between OUT2 and the bottom plate buses, tied to the
-    # VSS strap at its east end
+    # grounded shield between OUT2 and the group buses, tied to the VSS
+    # strap at its east end
     set shield_y [expr {[dict get $bus_y OUT2] - 1.5}]
-    set tie_x [expr {$ring_x - 3.0}]
     arrays::rect metal4 [expr {[tcl::mathfunc::min {*}[dict get $spans OUT2]] + 1.0}] [expr {$shield_y - 0.25}] \
         [expr {$tie_x + 0.5}] [expr {$shield_y + 0.25}]
     arrays::patch via4 $tie_x $shield_y 0.26 0.26
     arrays::patch via5 $tie_x $shield_y 0.62 0.62
     arrays::patch metal5 $tie_x $shield_y 0.8 0.8
 
-    # X down from the spine to its bus
-    arrays::rect metal7 [expr {$drop_x - 1.0}] [expr {$x_lane - 1.0}] [expr {$drop_x + 1.0}] $spine_y
-    arrays::rect metal7 $west [expr {$x_lane - 1.0}] $drop_x [expr {$x_lane + 1.0}]
-    arrays::patch via6 $drop_x $x_lane 1.9 1.9
-    arrays::patch via5 $drop_x $x_lane 0.62 0.62
-    arrays::patch metal5 $drop_x $x_lane 0.8 0.8
-    arrays::contact 3 5 $drop_x $x_lane
+    # X lane from the pin over every X strip to the drop
+    arrays::rect metal3 [expr {[tcl::mathfunc::min {*}$x_ends] - 0.2}] [expr {$x_lane - 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$x_ends] + 0.2}] [expr {$x_lane + 0.2}]
+    arrays::top_stack 3 [expr {$west + 1.0}] $x_lane
 
     # VSS: ring to the rail at the east end, and a drop to the south edge
     arrays::rect metal1 $block_east [expr {$rail_y - 1.0}] [expr {$tie_x + 1.0}] $rail_y
     arrays::via_stack metal6 $tie_x [expr {$rail_y - 0.5}] 1.0
     arrays::rect metal6 [expr {$tie_x - 1.0}] [expr {$rail_y - 1.5}] [expr {$tie_x + 1.0}] [expr {-$ring_y}]
-    set vss_x [expr {$drop_x + 1.5}]
+    set vss_x [expr {$start_x + 1.5}]
     arrays::contact 1 4 $vss_x [expr {$rail_y - 0.5}]
-    lappend drops VSS $vss_x [expr {$rail_y - 0.5}]
+    lappend pins VSS $vss_x [expr {$rail_y - 0.5}]
 
     # ports
-    foreach {name x y} $drops {
+    foreach {name x y} $pins {
         arrays::contact 3 4 $x $y
         arrays::pin $name metal4 [expr {$x - 0.2}] $south [expr {$x + 0.2}] $y
     }

@@ -3,7 +3,8 @@
 # Each load is the net's whole extracted wiring capacitance less the wire
 # estimates that the leaf schematics inside the probed copy still carry.
 # Coupling to other nets is counted as load to ground, except to the alpha
-# array's bottom plates, whose estimates the alpha array's schematic carries.
+# array's group nets, whose coupling to X the alpha array's schematic carries
+# as CCOUPLE1 to CCOUPLE8.
 
 set estimates {SUM 15.1e-15 OUT1 20e-15 X 0.0 OUT 20e-15}
 # names of the same nets in the extracted core, which follow the schematic
@@ -43,7 +44,7 @@ foreach line [split $text \n] {
     set first [string tolower $first]
     set second [string tolower $second]
     foreach name [list $first $second] other [list $second $first] {
-        if {[dict exists $probed $name] && $name ne $other && ![string match *bottom* $other]} {
+        if {[dict exists $probed $name] && $name ne $other && ![string match *group* $other]} {
             set net [dict get $probed $name]
             dict set total $net [expr {[dict get $total $net] + $value}]
             dict set seen $net 1
