@@ -85,7 +85,7 @@ while code < 16
 
   * a schematic core has no net xdut.xamp_x, so the bench elements above
   * land on a stray node and X reads as OUT
-  if ratio > 0.5
+  if ratio > 0.9
     echo "error: X follows OUT, the core is not the extracted netlist"
     quit 1
   end

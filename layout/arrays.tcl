@@ -261,8 +261,8 @@ proc arrays::under_track {tracks net x1 x2 row} {
 proc draw_alpha_array {} {
     # capacitor sides; alpha1 and the fixed pair are trimmed from the
     # extracted core
-    set alpha1_side 5.84
-    set fixed_side 4.96
+    set alpha1_side 5.89
+    set fixed_side 4.55
     set unit_side 5.72
 
     # switch sizes as in the schematic: total width, fingers. The group

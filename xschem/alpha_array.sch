@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {c_alpha1 and fixed pair, trimmed against the parasitics on X} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CALPHA1_1 model=cap_cmim w=5.84u l=5.84u m=1 spiceprefix=X comment="half unit plus the share of X load each selected half unit brings"}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CALPHA1_1 model=cap_cmim w=5.89u l=5.89u m=1 spiceprefix=X comment="half unit plus the share of X load each selected half unit brings"}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=X}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=OUT2}
-C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CALPHA1_2 model=cap_cmim w=5.84u l=5.84u m=1 spiceprefix=X comment="half unit plus the share of X load each selected half unit brings"}
+C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CALPHA1_2 model=cap_cmim w=5.89u l=5.89u m=1 spiceprefix=X comment="half unit plus the share of X load each selected half unit brings"}
 C {lab_pin.sym} 100 -30 0 0 {name=l3 lab=X}
 C {lab_pin.sym} 100 30 0 0 {name=l4 lab=OUT2}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CFIXED_1 model=cap_cmim w=4.96u l=4.96u m=1 spiceprefix=X comment="half unit less half the fixed load on X"}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CFIXED_1 model=cap_cmim w=4.55u l=4.55u m=1 spiceprefix=X comment="half unit less half the fixed load on X"}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=X}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CFIXED_2 model=cap_cmim w=4.96u l=4.96u m=1 spiceprefix=X comment="half unit less half the fixed load on X"}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CFIXED_2 model=cap_cmim w=4.55u l=4.55u m=1 spiceprefix=X comment="half unit less half the fixed load on X"}
 C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=X}
 C {lab_pin.sym} 300 30 0 0 {name=l8 lab=VSS}
 T {group 1, code bit A0} 400 -120 0 0 0.3 0.3 {}
@@ -307,27 +307,27 @@ C {ipin.sym} -300 10 0 0 {name=p8 lab=P1EB}
 C {iopin.sym} -300 40 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 70 0 0 {name=p10 lab=VSS}
 T {wire and plate estimates: each group top node to VSS, 1.3 fF a half unit and its track, and its coupling to X} 0 4900 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 5000 0 0 {name=CPLATE1 model=cparasitic C=5.6f spiceprefix=X comment="joins X with its group"}
+C {sg13g2_pr/cap_cpara.sym} 0 5000 0 0 {name=CPLATE1 model=cparasitic C=17.8f spiceprefix=X comment="group plates, track and bus, extracted core"}
 C {lab_pin.sym} 0 4970 0 0 {name=lest1 lab=GROUP1}
 C {lab_pin.sym} 0 5030 0 0 {name=lest20 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 5000 0 0 {name=CPLATE2 model=cparasitic C=8.2f spiceprefix=X comment="joins X with its group"}
+C {sg13g2_pr/cap_cpara.sym} 200 5000 0 0 {name=CPLATE2 model=cparasitic C=20.1f spiceprefix=X comment="group plates, track and bus, extracted core"}
 C {lab_pin.sym} 200 4970 0 0 {name=lest2 lab=GROUP2}
 C {lab_pin.sym} 200 5030 0 0 {name=lest21 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 5000 0 0 {name=CPLATE4 model=cparasitic C=13.4f spiceprefix=X comment="joins X with its group"}
+C {sg13g2_pr/cap_cpara.sym} 400 5000 0 0 {name=CPLATE4 model=cparasitic C=22.4f spiceprefix=X comment="group plates, track and bus, extracted core"}
 C {lab_pin.sym} 400 4970 0 0 {name=lest3 lab=GROUP4}
 C {lab_pin.sym} 400 5030 0 0 {name=lest22 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 5000 0 0 {name=CPLATE8 model=cparasitic C=23.8f spiceprefix=X comment="joins X with its group"}
+C {sg13g2_pr/cap_cpara.sym} 600 5000 0 0 {name=CPLATE8 model=cparasitic C=36.6f spiceprefix=X comment="group plates, track and bus, extracted core"}
 C {lab_pin.sym} 600 4970 0 0 {name=lest4 lab=GROUP8}
 C {lab_pin.sym} 600 5030 0 0 {name=lest23 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 5000 0 0 {name=CCOUPLE1 model=cparasitic C=0.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 5000 0 0 {name=CCOUPLE1 model=cparasitic C=0.57f spiceprefix=X comment="X to group, extracted core"}
 C {lab_pin.sym} 800 4970 0 0 {name=lest5 lab=X}
 C {lab_pin.sym} 800 5030 0 0 {name=lest6 lab=GROUP1}
-C {sg13g2_pr/cap_cpara.sym} 1000 5000 0 0 {name=CCOUPLE2 model=cparasitic C=0.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 5000 0 0 {name=CCOUPLE2 model=cparasitic C=0.35f spiceprefix=X comment="X to group, extracted core"}
 C {lab_pin.sym} 1000 4970 0 0 {name=lest7 lab=X}
 C {lab_pin.sym} 1000 5030 0 0 {name=lest8 lab=GROUP2}
-C {sg13g2_pr/cap_cpara.sym} 1200 5000 0 0 {name=CCOUPLE4 model=cparasitic C=0.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 5000 0 0 {name=CCOUPLE4 model=cparasitic C=1.56f spiceprefix=X comment="X to group, extracted core"}
 C {lab_pin.sym} 1200 4970 0 0 {name=lest9 lab=X}
 C {lab_pin.sym} 1200 5030 0 0 {name=lest10 lab=GROUP4}
-C {sg13g2_pr/cap_cpara.sym} 1400 5000 0 0 {name=CCOUPLE8 model=cparasitic C=0.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 5000 0 0 {name=CCOUPLE8 model=cparasitic C=1.2f spiceprefix=X comment="X to group, extracted core"}
 C {lab_pin.sym} 1400 4970 0 0 {name=lest11 lab=X}
 C {lab_pin.sym} 1400 5030 0 0 {name=lest12 lab=GROUP8}
