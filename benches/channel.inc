@@ -4,7 +4,7 @@
 * (transfer), and models the photodiode on node pd.
 
 .param tramp=5u tstart=10u period=3.2u thigh=1.645u
-.param vob=0.5 code8=2 code2=0
+.param vob=0.5 code8=3 code2=1
 .param c8b0={code8-2*floor(code8/2)} c8b1={floor(code8/2)-2*floor(code8/4)}
 .param c8b2={floor(code8/4)-2*floor(code8/8)} c8b3={floor(code8/8)-2*floor(code8/16)}
 .param c2b0={code2-2*floor(code2/2)} c2b1={floor(code2/2)-2*floor(code2/4)}

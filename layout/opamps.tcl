@@ -695,5 +695,5 @@ proc draw_ota_a2 {} {
         tail {2.0 2.0 10} pair_w 40.0 length_pair 0.5 mirror {10.0 1.0} \
         load {10 10 10 10} drive {10.0 0.5 4} rzero 12.0 \
         caps [list [list CBIAS_1 $bias VBP VDD] [list CBIAS_2 $bias VBP VDD] \
-                  [list CBIAS_3 $bias VBP VDD] [list CMILLER 19.5 zero OUT]]]
+                  [list CBIAS_3 $bias VBP VDD] [list CMILLER 18.5 zero OUT]]]
 }

@@ -61,7 +61,7 @@ C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RZERO w=0.5e-6 l=12e-6 model=rppd body
 C {lab_pin.sym} 400 -230 0 0 {name=l33 lab=first}
 C {lab_pin.sym} 400 -170 0 0 {name=l34 lab=zero}
 T {6.3 kOhm, zero near the second pole at 1.7 pF} 440 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -50 0 0 {name=CMILLER model=cap_cmim w=19.5e-6 l=19.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -50 0 0 {name=CMILLER model=cap_cmim w=18.5e-6 l=18.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -80 0 0 {name=l35 lab=zero}
 C {lab_pin.sym} 400 -20 0 0 {name=l36 lab=OUT}
 T {0.57 pF sets w2, and the 10 uA tail slews it at 17 V/us} 440 -70 0 0 0.2 0.2 {}
