@@ -243,6 +243,33 @@ proc measure::peaking_db {freq mag_db reference} {
     return [expr {max(0.0, [worst $above] - $base)}]
 }
 
+# Q of a closed loop read as a second-order one: its gain where the phase has
+# turned 90 degrees from the reference frequency's, over the reference gain
+proc measure::closed_q {freq mag_db phase_deg reference} {
+    set unwrapped {}
+    set previous {}
+    foreach p $phase_deg {
+        if {$previous ne ""} {
+            while {$p - $previous > 180} { set p [expr {$p - 360}] }
+            while {$p - $previous < -180} { set p [expr {$p + 360}] }
+        }
+        lappend unwrapped $p
+        set previous $p
+    }
+    set base [interpolate $freq $mag_db $reference]
+    set turned [expr {[interpolate $freq $unwrapped $reference] - 90.0}]
+    set above_freq {}
+    set above_phase {}
+    foreach f $freq p $unwrapped {
+        if {$f >= $reference} {
+            lappend above_freq $f
+            lappend above_phase $p
+        }
+    }
+    set quarter [crossing $above_freq $above_phase $turned fall]
+    expr {pow(10.0, ([interpolate $freq $mag_db $quarter] - $base) / 20.0)}
+}
+
 # noise
 
 # rms of a noise density (V/sqrt(Hz)) integrated from the first frequency to fmax

@@ -76,6 +76,11 @@ switch -- $bench {
             set table [measure::read_table [run_file $file.txt] 4]
             dict set result $figure [measure::peaking_db [measure::column $table 0] [measure::column $table 1] 1e5]
         }
+        foreach {figure file} {g8_q closed_g8 g2_q closed_g2} {
+            set table [measure::read_table [run_file $file.txt] 4]
+            dict set result $figure [measure::closed_q [measure::column $table 0] [measure::column $table 1] \
+                                         [measure::column $table 3] 1e5]
+        }
         emit [dict merge $result [figures::op_deviations $raw {8 2}]]
     }
     step {

@@ -166,6 +166,39 @@ test phase-margin-no-crossing {a loop that never reaches 0 dB fails} -body {
     measure::phase_margin {1 10 100} {40 30 20} {0 -10 -20}
 } -returnCodes error -match glob -result {no crossing*}
 
+# second-order low-pass of a given Q, 20 points a decade, its phase offset
+# by whole turns to test the unwrapping
+proc second_order {q offset} {
+    set freq {}
+    set mag {}
+    set phase {}
+    for {set k 0} {$k <= 120} {incr k} {
+        set f [expr {1e3 * pow(10.0, $k / 20.0)}]
+        set x [expr {$f / 1e6}]
+        set real [expr {1.0 - $x * $x}]
+        set imag [expr {$x / $q}]
+        lappend freq $f
+        lappend mag [expr {-10.0 * log10($real * $real + $imag * $imag)}]
+        lappend phase [expr {fmod(-atan2($imag, $real) * 180.0 / acos(-1) + $offset + 540.0, 360.0) - 180.0}]
+    }
+    list $freq $mag $phase
+}
+
+test closed-q-known {a second-order response of Q 0.9 reads 0.9} -body {
+    lassign [second_order 0.9 170.0] freq mag phase
+    expr {abs([measure::closed_q $freq $mag $phase 1e4] - 0.9) < 0.01}
+} -result 1
+
+test closed-q-low {an overdamped response reads its Q of 0.5} -body {
+    lassign [second_order 0.5 0.0] freq mag phase
+    expr {abs([measure::closed_q $freq $mag $phase 2e3] - 0.5) < 0.01}
+} -result 1
+
+test closed-q-short {a sweep that ends before the phase turns fails} -body {
+    lassign [second_order 0.9 0.0] freq mag phase
+    measure::closed_q [lrange $freq 0 30] [lrange $mag 0 30] [lrange $phase 0 30] 1e4
+} -returnCodes error -match glob -result {no crossing*}
+
 test peaking-both-orders {the peak is found wherever it lies} -body {
     list [measure::peaking_db {1 10 100 1000} {0 1.5 0.2 -3} 1] [measure::peaking_db {1 10 100 1000} {0 0.2 1.5 -3} 1]
 } -result {1.5 1.5}
