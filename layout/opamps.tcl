@@ -684,7 +684,7 @@ proc draw_ota_a1 {} {
     set miller 19.37
     opamps::ota ota_a1 [dict create flip 0 \
         tail {2.0 2.0 6} pair_w 40.0 length_pair 0.5 mirror {4.0 4.0} \
-        load {6 6 6} drive {8.0 1.0 6} rzero 10.5 \
+        load {6 6 6} drive {8.0 1.0 6} rzero 14.0 \
         caps [list [list CMILLER_1 $miller zero OUT] [list CMILLER_2 $miller zero OUT] \
                   [list CMILLER_3 $miller zero OUT] [list CMILLER_4 $miller zero OUT]]]
 }
@@ -695,5 +695,5 @@ proc draw_ota_a2 {} {
         tail {2.0 2.0 10} pair_w 40.0 length_pair 0.5 mirror {10.0 1.0} \
         load {10 10 10 10} drive {10.0 0.5 4} rzero 12.0 \
         caps [list [list CBIAS_1 $bias VBP VDD] [list CBIAS_2 $bias VBP VDD] \
-                  [list CBIAS_3 $bias VBP VDD] [list CMILLER 18.5 zero OUT]]]
+                  [list CBIAS_3 $bias VBP VDD] [list CMILLER 20.5 zero OUT]]]
 }

@@ -57,10 +57,10 @@ C {lab_pin.sym} 580 100 0 0 {name=l30 lab=first}
 C {lab_pin.sym} 620 130 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l32 lab=VSS}
 T {wide for gm against the 2.3 pF reset load, 1 um for gain} 660 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RZERO w=0.5e-6 l=10.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RZERO w=0.5e-6 l=14e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -230 0 0 {name=l33 lab=first}
 C {lab_pin.sym} 400 -170 0 0 {name=l34 lab=zero}
-T {5.5 kOhm, zero just into the left half plane} 440 -220 0 0 0.2 0.2 {}
+T {7.3 kOhm, the zero's lead damps the gain-2 loop} 440 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -50 0 0 {name=CMILLER_1 model=cap_cmim w=19.37e-6 l=19.37e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -80 0 0 {name=l35 lab=zero}
 C {lab_pin.sym} 400 -20 0 0 {name=l36 lab=OUT}

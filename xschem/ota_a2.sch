@@ -61,10 +61,10 @@ C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RZERO w=0.5e-6 l=12e-6 model=rppd body
 C {lab_pin.sym} 400 -230 0 0 {name=l33 lab=first}
 C {lab_pin.sym} 400 -170 0 0 {name=l34 lab=zero}
 T {6.3 kOhm, zero near the second pole at 1.7 pF} 440 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -50 0 0 {name=CMILLER model=cap_cmim w=18.5e-6 l=18.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -50 0 0 {name=CMILLER model=cap_cmim w=20.5e-6 l=20.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -80 0 0 {name=l35 lab=zero}
 C {lab_pin.sym} 400 -20 0 0 {name=l36 lab=OUT}
-T {0.57 pF sets w2, and the 10 uA tail slews it at 17 V/us} 440 -70 0 0 0.2 0.2 {}
+T {0.63 pF sets w2, and the 10 uA tail slews it at 16 V/us} 440 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -250 0 0 {name=CBIAS_1 model=cap_cmim w=21.05e-6 l=21.05e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -280 0 0 {name=l43 lab=VBP}
 C {lab_pin.sym} 1300 -220 0 0 {name=l44 lab=VDD}
