@@ -19,68 +19,29 @@ which gives the value of 6.11 for equal op-amps at a noise gain of 101 found
 in the reference thesis on switched-capacitor composite op-amps (Chapter V,
 section A). ``figures::flat_alpha`` in ``measure/figures.tcl`` computes it.
 
-Measured inputs
----------------
+The divider
+-----------
 
-Every figure below is from the schematic at tt (3.3 V, 27 C), through
-``signoff sim signoff/hazel_column.toml BENCH --corner tt``.
+C_alpha1 (two plates from X to OUT2) and C_alpha2 (from X to VSS) set the
+inner loop's ratio X/OUT = 1/(1 + alpha). C_alpha2 is a fixed pair and four
+binary groups of 2, 4, 8 and 16 half-units of 5.72 um. Each group is selected
+at its top plates: a select switch (0.8u to 6.4u, l = 0.45u, its drain on X)
+joins the group to X when its code bit is high, and a rest switch holds an
+off group's top plates at VSS. Every bottom plate is at VSS, except
+C_alpha1's at OUT2. An off group therefore leaves only its select switch's
+junction on X.
 
-.. list-table::
-   :header-rows: 1
-
-   * - quantity
-     - value
-     - bench
-   * - w1 / 2 pi, A1 with its amplify load
-     - 4.16 MHz
-     - ``ota_a1_ac`` (``ugf_mhz``)
-   * - w2 / 2 pi, A2 into 1.7 pF
-     - 23.95 MHz
-     - ``ota_a2_ac`` (``ugf_mhz``)
-   * - w2 / w1
-     - 5.76
-     -
-   * - SUM parasitic: A1 input, track estimate, switch
-     - about 55 fF
-     - ``ota_a1_ac`` (``cin_ff``, 38 fF) and the gain array's 15 fF track
-   * - N at gain 8, (C_S + C_F + C_p) / C_F
-     - 9.22
-     - 2.25 pF of units plus the parasitic, over 250 fF
-   * - N at gain 2
-     - 3.07
-     - over 750 fF
-   * - divider ratio at code 3 / code 1 / code 0
-     - 4.28 / 2.30 / 1.32
-     - ``alpha_ratio``, X parasitic and a 10 fF stand-in for A2's gate included
-
-Codes on the schematic
-----------------------
-
-These were the stated codes until the core was drawn. The divider's
-extracted parasitic (below) replaced them.
-
-.. list-table::
-   :header-rows: 1
-
-   * - range
-     - flat alpha
-     - code (pins A3..A0)
-     - real ratio
-     - Q from the formula
-   * - gain 8
-     - 4.15
-     - 3 (0011)
-     - 4.28
-     - 0.725
-   * - gain 2
-     - 1.97
-     - 1 (0001)
-     - 2.30
-     - 0.785
-
-Code 0 at gain 2 would give Q = 0.55, so code 1 is the nearer to flat. The
-divider's 22 fF on X adds about 0.3 to every code's ratio; it is already in
-the real ratios above.
+What remains on X is a constant part (the switch junctions, A2's gate, X's
+wiring and C_alpha1's own top plate) and a part that grows with each selected
+group (its top plates, track and bus). The fixed pair is drawn smaller by the
+constant part and C_alpha1 larger by the proportional part, both from the
+extracted core. With the plates of 5.84 um and 4.96 um that the first cut
+drew, the extracted core read 1 + alpha = 2.08 + 1.00 code at tt with a
+worst error of 6.9 %. A best fit of the 16 extracted ratios gave 5.89 um for
+C_alpha1 and 4.55 um for the fixed pair, which are drawn. The group wiring is
+not proportional to the group's size (about 19 fF for group 1 and 51 fF for
+group 8, with the select switch's junction), so the ratio cannot be made
+exact by the two plates alone, and the worst code is off by up to 3.9 %.
 
 Extracted divider
 -----------------
@@ -90,13 +51,13 @@ the core. The core is held in its amplify state (P1E low, P1EB high) with the
 bias bank, the CDS switch at gain 8 and the 1 pF ADC capacitor around it, and
 the baseline carries a small signal at 10 kHz, where the divider is purely
 capacitive. X/OUT gives 1 + alpha for each of the 16 codes. A second run
-drives a current into X, and the part of X's capacitance that is neither the
-drawn C_alpha1 nor the drawn C_alpha2 of the code is X's parasitic to ground.
-It includes the off groups' bottom plates, the switch junctions and A2's input
-as it acts in the loop. The drawn pair C_alpha1 is 100.0 fF at tt (90.1 fF at
-ff, 109.8 fF at ss). Every figure below is from the extracted layout, through
-``signoff sim signoff/hazel_column.toml core_divider --corner CORNER`` at the
-five corners.
+drives a current into X, and X's capacitance to ground less the drawn fixed
+pair and selected groups is X's parasitic. The drawn capacitances come from
+the plate sizes in the alpha array's netlist, at the area and edge
+capacitance that two reference plates in the testbench give at the corner
+(C_alpha1 is 106.0 fF at tt, 95.5 fF at ff and 116.4 fF at ss). The figures
+below are from ``signoff sim signoff/hazel_column.toml core_divider --corner
+CORNER`` at the five corners, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -105,177 +66,179 @@ five corners.
      - drawn 1 + alpha
      - 1 + alpha, tt
      - 1 + alpha, every corner
+     - error, every corner (%)
      - X parasitic at tt (fF)
    * - 0
      - 2
-     - 3.24
-     - 3.13 to 3.37
-     - 130.2
+     - 1.96
+     - 1.93 to 1.99
+     - -3.7 to -0.3
+     - 39.8
    * - 1
      - 3
-     - 4.20
-     - 4.10 to 4.33
-     - 129.3
+     - 3.06
+     - 3.02 to 3.12
+     - +0.5 to +3.9
+     - 59.2
    * - 2
      - 4
-     - 5.17
-     - 5.07 to 5.30
-     - 129.1
+     - 4.03
+     - 3.98 to 4.08
+     - -0.6 to +2.1
+     - 63.7
    * - 3
      - 5
-     - 6.11
-     - 6.02 to 6.23
-     - 124.5
+     - 5.09
+     - 5.03 to 5.16
+     - +0.6 to +3.3
+     - 79.1
    * - 4
      - 6
-     - 7.15
-     - 7.05 to 7.27
-     - 131.6
+     - 5.90
+     - 5.85 to 5.96
+     - -2.5 to -0.7
+     - 68.6
    * - 5
      - 7
-     - 8.06
-     - 7.97 to 8.18
-     - 124.7
+     - 7.00
+     - 6.94 to 7.07
+     - -0.9 to +1.0
+     - 87.9
    * - 6
      - 8
-     - 8.98
-     - 8.90 to 9.09
-     - 119.1
+     - 7.92
+     - 7.86 to 7.99
+     - -1.7 to -0.1
+     - 88.6
    * - 7
      - 9
-     - 9.87
-     - 9.79 to 9.96
-     - 108.4
+     - 8.98
+     - 8.91 to 9.07
+     - -1.0 to +0.7
+     - 103.9
    * - 8
      - 10
-     - 10.88
-     - 10.81 to 10.98
-     - 112.8
+     - 9.82
+     - 9.76 to 9.90
+     - -2.4 to -1.0
+     - 91.2
    * - 9
      - 11
-     - 11.80
-     - 11.73 to 11.88
-     - 104.8
+     - 10.90
+     - 10.83 to 11.00
+     - -1.6 to -0.0
+     - 108.4
    * - 10
      - 12
-     - 12.84
-     - 12.76 to 12.93
-     - 111.1
+     - 11.85
+     - 11.77 to 11.94
+     - -1.9 to -0.5
+     - 111.0
    * - 11
      - 13
-     - 13.72
-     - 13.66 to 13.80
-     - 99.4
+     - 12.89
+     - 12.80 to 12.99
+     - -1.5 to -0.1
+     - 124.2
    * - 12
      - 14
-     - 14.76
-     - 14.69 to 14.84
-     - 107.8
+     - 13.69
+     - 13.62 to 13.78
+     - -2.7 to -1.6
+     - 116.1
    * - 13
      - 15
-     - 15.62
-     - 15.57 to 15.69
-     - 93.7
+     - 14.76
+     - 14.68 to 14.87
+     - -2.1 to -0.9
+     - 133.2
    * - 14
      - 16
-     - 16.61
-     - 16.56 to 16.68
-     - 94.7
+     - 15.67
+     - 15.58 to 15.77
+     - -2.6 to -1.5
+     - 131.9
    * - 15
      - 17
-     - 17.44
-     - 17.40 to 17.49
-     - 76.9
+     - 16.70
+     - 16.61 to 16.81
+     - -2.3 to -1.1
+     - 145.0
 
-The parasitic varies by less than 1 fF between corners. X also couples to OUT
-by 2.0 to 2.9 fF beyond the drawn pair, which lowers every ratio slightly.
+The row ``divider_alpha_error`` holds the worst error over the 16 codes
+within 5 % at every corner (3.9 % at ff_hot). X also couples to OUT by 2.1 fF
+to 2.9 fF beyond the drawn C_alpha1.
 
 X parasitic
 ~~~~~~~~~~~
 
-The parasitic on X is 77 to 132 fF, depending on the code, against a budget
-of 30 fF. The worst is 131.6 fF at code 4 (tt) and 132.1 fF at ss_hot. The
-budget is exceeded by a factor of four on the extracted layout, while the
-``divider_x_parasitic`` row reads the schematic alone. The extracted netlist
-gives the main parts: 39.6 fF from X's wiring and top plates to VSS, 55.0 fF
-from the bottom plates to VSS (1.8 fF for each half-unit), which lands on X
-for every group that is off, and 18.4 fF from the bottom plates to X, which
-counts for every group that is on. The couplings between bottom plates of
-different groups count when one group is on and the other off, so the figure
-is not monotonic in the code.
+X carries 39.5 fF to 40.2 fF beyond the drawn plates at code 0 and 144.3 fF
+to 146.0 fF at code 15, against the plan's 30 fF. Every selected half-unit's
+top plate and its group's track and bus stay on X, so the parasitic grows
+with the code, and the trim of the two plates takes it into the ratio. The
+row ``divider_x_parasitic`` stays printed as unmet and out of reach, with
+the records of the earlier attempts (``doc/design_notes.rst``, Divider
+groups selected on X).
 
-Code 0 therefore does not mean alpha near 1. Its 1 + alpha is 3.24 at tt
-(alpha = 2.24), and 3.13 to 3.37 over the corners.
+Codes and flatness
+------------------
 
-Codes on the extracted divider
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With w1, w2 and N from the measured inputs above (schematic, tt) and the
-extracted 1 + alpha at tt, the formula gives:
+Each range takes the code whose measured closed-loop response is nearest to
+maximally flat. The measured Q is read from the ``stab`` bench's closed-loop
+response, as the gain where the phase has turned 90 degrees from that at
+100 kHz over the gain at 100 kHz. The formula's Q uses w1 and w2 from
+``ota_a1_ac`` and ``ota_a2_ac`` at the corner, N of 9.22 and 3.07, and the
+extracted 1 + alpha. Every figure is from ``signoff sim`` at the corner: the
+op-amp benches on the schematic, ``core_divider`` on the extracted core, and
+``stab`` on the leaf schematics with the extracted core's loads.
 
 .. list-table::
    :header-rows: 1
 
-   * - range
-     - 1 + alpha for Q = 0.707
-     - code
-     - 1 + alpha, tt
-     - Q, tt
-     - Q, every corner
-   * - gain 8
-     - 5.15
-     - 3 (0011)
-     - 6.11
-     - 0.839
-     - 0.826 to 0.855
-   * - gain 8
-     - 5.15
-     - 2 (0010)
-     - 5.17
-     - 0.710
-     - 0.696 to 0.727
-   * - gain 2
-     - 2.97
-     - 1 (0001)
-     - 4.20
-     - 1.000
-     - 0.975 to 1.030
-   * - gain 2
-     - 2.97
-     - 0 (0000)
-     - 3.24
-     - 0.770
-     - 0.744 to 0.801
+   * - corner
+     - w1 / w2 (MHz)
+     - gain 8, code 3: 1 + alpha, Q formula / measured, peaking (dB)
+     - gain 2, code 1: 1 + alpha, Q formula / measured, peaking (dB)
+   * - tt
+     - 4.23 / 22.09
+     - 5.09, 0.73 / 0.67, 0
+     - 3.06, 0.77 / 0.67, 0.03
+   * - ss_hot
+     - 3.05 / 16.44
+     - 5.04, 0.72 / 0.66, 0
+     - 3.02, 0.74 / 0.67, 0.03
+   * - ss_cold
+     - 4.76 / 25.45
+     - 5.03, 0.72 / 0.58, 0
+     - 3.02, 0.74 / 0.51, 0
+   * - ff_hot
+     - 3.76 / 19.48
+     - 5.16, 0.75 / 0.75, 0.07
+     - 3.12, 0.78 / 0.81, 0.26
+   * - ff_cold
+     - 5.81 / 29.25
+     - 5.16, 0.76 / 0.69, 0.01
+     - 3.11, 0.79 / 0.69, 0.06
 
-The corner spread in the last column is that of the divider alone. On the
-extracted divider, codes 3 and 1 are no longer the nearest to flat. Code 2 is
-the flat code at gain 8, and code 0 at gain 2. Code 1 at gain 2 gives
-Q = 1.0, which the formula turns into 1.25 dB of closed-loop peaking, and
-code 3 at gain 8 gives 0.38 dB. At code 0, more than half of the capacitance
-from X to ground is parasitic, so its ratio moves with the layout of the array.
-The extracted op-amps and the extracted SUM node can also move w1, w2 and N,
-and the ``stab`` bench is the check on the whole loop.
+The formula leaves out A1's second pole and its nulling zero, A2's input
+gate on X and the switch resistances. At ff_hot the measured Q at gain 2 lies
+above the formula's, and elsewhere below it, because A1's nulling resistor
+(14 um of rppd, about 7.3 kOhm) places its zero where its phase lead damps the
+gain-2 loop. With the first-cut op-amps (A1's resistor 10.5 um, A2's Miller
+capacitor 19.5 um) code 1 gave 0.13 dB of gain-2 peaking at tt and 0.40 dB at
+ff_hot. The choice of the resistor and of A2's Miller capacitor (20.5 um,
+0.63 pF) came from eight runs, recorded in ``doc/design_notes.rst`` (Gain-2
+peaking at code 1), which keep the gain-8 settling at ss_hot within the
+earlier 0.83 us.
 
 Stated codes
 ------------
 
-The stated codes are 2 (0010) at gain 8 and 0 (0000) at gain 2, and the
+The stated codes are 3 (0011) at gain 8 and 1 (0001) at gain 2, and the
 channel's benches run with them. The rows ``divider_ratio_gain8`` and
-``divider_ratio_gain2`` hold their extracted 1 + alpha in the band of Q 0.667
-to 0.75 at gain 8 and 0.667 to 0.82 at gain 2 at every corner. Gain 2 would be
-flat at 1 + alpha = 2.97, below the 3.24 that code 0 reaches, so code 0 is the
-nearest and not exactly flat.
-
-Check on the whole channel
---------------------------
-
-The ``stab`` bench closes the loop with the real switches, clock generator
-and bias bank, on the probed copy of the core with the extracted core's loads
-and the divider's plate estimates. At tt, gain 8 with code 2 has 64 degrees of
-phase margin and 0.01 dB of closed-loop peaking, and gain 2 with code 0 has
-56 degrees and 0.30 dB; the worst corner is ff_hot, with 61 and 51 degrees and
-0.08 dB and 0.67 dB. With the previous codes the same bench read 1.62 dB of
-gain-2 peaking at tt and 2.4 dB at ff_hot. The ``step`` bench on the unprobed
-channel with the extracted core is the transient cross-check; its small
-baseline step overshoots by 0.06 % at most. Every corner's figures are in
-``doc/results.rst``.
+``divider_ratio_gain2`` hold their extracted 1 + alpha within 5 % of 5 and 3
+at every corner. Code 2 at gain 8 (Q 0.52 measured at tt) and code 0 at gain
+2 (Q 0.42) are overdamped, and code 4 at gain 8 and code 2 at gain 2 peak by
+0.34 dB and 0.95 dB at tt (``doc/stability_sweep.rst``). The ``step`` bench on
+the unprobed channel with the extracted core is the transient cross-check.
+Every corner's figures are in ``doc/results.rst``.
