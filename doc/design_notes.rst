@@ -534,10 +534,112 @@ Attempt 3, no dummy on X and top plates on TopMetal1
 Selection on X moves the worst case from code 0 to code 15, where every
 group's top plates sit on X. Without any track, attempt 3 would still read
 about 31 fF to 39 fF at code 15, because the 30 switched half-units alone carry
-about 36 fF of top-plate load. The 30 fF row therefore cannot be held at
-every code with this unit and plate, and the drawn divider, its schematic
-and the codes are unchanged. The row and ``alpha_range`` stay on the pending
-list.
+about 36 fF of top-plate load.
+
+Attempt 4, drawn and extracted
+   The divider was redrawn with each group selected at its top plates (select
+   switches of 0.8u to 6.4u, rest switches to VSS, the reset dummy kept) and
+   measured on the extracted core with ``core_divider``, against the drawn
+   plates read from the netlist. Three arrangements were extracted. The
+   first kept the old column patterns with TopMetal2 tracks and read 36.5 fF
+   of wiring on X, 9.6 fF of it in one drop from the north-east corner. X's
+   four plates were then moved to the array's centre (30.2 fF), and the
+   group tracks were moved to Metal5 in the gaps between grounded bottom
+   plates (28.3 fF), which is drawn. X then carries 39.5 fF to 40.2 fF at
+   code 0 and 144.3 fF to 146.0 fF at code 15 over the five corners. Each
+   group's track and bus add 13 fF to 16 fF whatever its size, so group 1
+   brings 19 fF to X and group 8 51 fF.
+
+The 30 fF row cannot be held at every code with this unit and plate, because
+every selected half-unit's top plate and its group's track and bus stay on X.
+The row ``divider_x_parasitic`` is out of reach with these four records. The
+trim of C_alpha1 and the fixed pair takes the load into the ratio, so every
+code's 1 + alpha lies within 3.9 % of 2 + code (``doc/alpha.rst``).
+
+First cut of the trimmed divider
+--------------------------------
+
+The first cut of the top-plate divider drew C_alpha1 at 5.84 um and the fixed
+pair at 4.96 um from schematic estimates of X's load. On the extracted core it
+read 1 + alpha = 2.08 at code 0 and 17.07 at code 15, a worst error of 6.9 %
+against 2 + code at tt, because the group wiring was three times the
+estimate. A minimax fit of the 16 extracted ratios against C_alpha1's and the
+fixed pair's capacitance gave 5.89 um and 4.55 um, and the worst error fell to
+2.2 % at tt and 3.9 % over the corners. The group plate estimates in the alpha
+array's schematic were set to the extracted 17.8 fF to 36.6 fF at the same
+time.
+
+The divider testbench first stopped at code 0 with "X follows OUT", because
+its check against a schematic core took a ratio above 0.5 for X tracking OUT.
+Code 0 now reads 0.51, so the check takes 0.9, which only a schematic core
+(ratio 1) exceeds.
+
+Gain-2 peaking at code 1
+------------------------
+
+At code 1 the gain-2 loop peaked by 0.13 dB at tt and 0.40 dB at ff_hot with
+the first-cut op-amps, over the aim of 0.1 dB and 0.3 dB, while A1's second
+pole lies near the gain-2 crossing. A2's Miller capacitor and A1's nulling
+resistor were varied, each run measured with ``stab`` at tt and ff_hot (leaf
+schematics with the extracted core's loads) and ``settle`` at ss_hot on the
+extracted core, against the 0.83 us gain-8 settling of the landed channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A2 CMILLER side (um)
+     - A1 RZERO length (um)
+     - gain-2 peaking, tt / ff_hot (dB)
+     - gain-8 peaking, tt / ff_hot (dB)
+     - gain-8 settling, ss_hot (us)
+   * - 19.5
+     - 10.5
+     - 0.131 / 0.395
+     - 0.004 / 0.062
+     - 0.834
+   * - 18.5
+     - 10.5
+     - 0.025 / 0.204
+     - 0 / 0
+     - 0.870
+   * - 19.0
+     - 10.5
+     - 0.071 / 0.292
+     - 0 / 0.013
+     - 0.853
+   * - 19.5
+     - 12
+     - 0.038 / 0.251
+     - 0 / 0.022
+     - 0.844
+   * - 19.5
+     - 14
+     - 0 / 0.107
+     - 0 / 0
+     - 0.859
+   * - 19.5, gain 8 at code 4
+     - 14
+     - 0 / 0.107
+     - 0.176 / 0.355
+     - 0.721
+   * - 20.5
+     - 14
+     - 0.031 / 0.257
+     - 0 / 0.070
+     - 0.815
+   * - 21.5
+     - 14
+     - 0.128 / 0.438
+     - 0.078 / 0.198
+     - 0.754
+
+A smaller Miller capacitor in A2 damps both ranges and slows the gain-8
+settling, which is fastest near a Q of 0.7. The longer nulling resistor damps
+gain 2 more than gain 8, and a larger Miller capacitor then raises both Qs
+again. A1's resistor of 14 um with A2's capacitor of 20.5 um (0.63 pF) meets
+both aims and is drawn. A2 keeps 74 deg of margin at unity gain into 1.7 pF at
+ff_hot and slews at 12.4 V/us at ss_hot. The planted fault on A2's Miller
+capacitor follows the new size.
 
 Phase margin read past a full turn
 ----------------------------------
