@@ -231,16 +231,12 @@ this release.
        1 + alpha = 2.97, below the lowest reachable 3.24 (code 0 gives
        Q 0.77).
      - medium
-     - Not fixed in this release. Three schematic attempts switched each
-       group's top plates onto X and grounded its bottom plate. Code 0 then
-       gave 1 + alpha of 2.14 to 2.26, but every group that is on brings its
-       top plates to X, 57 fF to 91 fF at code 15 against the 30 fF row
-       (design notes, Divider groups selected on X). The drawn divider is
-       unchanged, and the datasheet states alpha per code as measured on the
-       extracted core. The item stands on the pending list.
-     - ``core_divider`` at every corner (every code's 1 + alpha), rows
-       ``divider_ratio_gain8`` and ``divider_ratio_gain2``; pending
-       ``alpha_range``.
+     - Fixed. Each group is selected at its top plates, with a rest switch
+       to VSS and every bottom plate at VSS, and C_alpha1 and the fixed pair
+       are trimmed from the extracted core. Every code's 1 + alpha lies
+       within 3.9 % of 2 + code at every corner.
+     - ``core_divider`` at every corner, row ``divider_alpha_error``
+       (met); ``alpha_range`` has left the pending list.
    * - RV-11
      - The TX kick on the column depends on the bench photodiode's
        capacitance, which the plan did not state: 49 mV to 53 mV at
@@ -289,3 +285,39 @@ this release.
        and 0.41 dB.
      - The recorded run in the design notes; ``settle`` and ``inl`` reach
        2.5 V at every corner in transient.
+   * - RV-15
+     - Once column_load or pixel4t is drawn, benches that probe devices
+       inside them lose their vectors, because extraction renumbers the
+       devices. ``gain`` and ``pixel_headroom`` read the sink's vdss and the
+       follower's gm, gmb and gds that way.
+     - high
+     - Not yet fixed. The change goes with the drawing of the pixel and the
+       column load: node voltages against a replica sink in the bench, and
+       inner nets probed only where labelled in the top cell.
+     - Open. Both configurations with every block drawn.
+   * - RV-16
+     - The formula's Q understates the real loop at gain 2 (A2's gate on X
+       near the crossover, A1's second pole near the gain-2 crossing), so a
+       code chosen by the formula alone may peak.
+     - medium
+     - Fixed. Each range's code is chosen from the measured closed-loop
+       response at every corner, with the formula's Q stated beside the
+       measured one (``doc/alpha.rst``). At code 1 gain 2 peaked by
+       0.40 dB at ff_hot, so A1's nulling resistor was lengthened to 14 um
+       and A2's Miller capacitor widened to 20.5 um. Gain 2 now peaks by
+       0.03 dB at tt and 0.26 dB at worst (ff_hot), gain 8 by 0.07 dB.
+     - ``stab`` and ``step`` at every corner at codes 3 and 1;
+       ``make sweep`` re-recorded (``doc/stability_sweep.rst``, 32 states
+       stable). Met.
+   * - RV-17
+     - Once the fixed pair and C_alpha1 absorb X's parasitic, a parasitic
+       taken from the ratio alone reads about zero, and the group pole
+       figure probes nets that the new array lacks.
+     - low
+     - Fixed. ``core_divider`` takes X's parasitic against the drawn plates
+       read from the netlist's sizes. ``switch_ron`` measures each select
+       switch's resistance with X at 0.5 V to 1.2 V, and each group's pole
+       through it, against A2's w2 in the same run.
+     - ``core_divider`` at every corner, row ``divider_x_parasitic``
+       (39.5 fF to 146.0 fF, unmet, out of reach with four records);
+       ``switch_ron`` at every corner, row ``select_switch_pole``.
