@@ -60,7 +60,7 @@ Pins
      - 1 selects gain 8, 0 gain 2
    * - A3 A2 A1 A0
      - digital in
-     - alpha code, alpha = 1 + code (nominal)
+     - alpha code, 1 + alpha = 2 + code within 5 %
    * - OUT
      - analog out
      - composite output, for test
@@ -124,26 +124,24 @@ Ranges
      - output full scale
    * - gain 8
      - 1
-     - 0010 (1 + alpha = 5.17)
+     - 0011 (1 + alpha = 5.09)
      - 8 / 1 units of 250 fF
      - 0.25 V
      - 0.5 V to 2.5 V
    * - gain 2
      - 0
-     - 0000 (1 + alpha = 3.24)
+     - 0001 (1 + alpha = 3.06)
      - 6 / 3 units
      - 0.6 V
      - 0.5 V to 1.7 V
 
-Each code gives its range the response nearest to maximally flat (Q 0.71 at
-gain 8 and 0.77 at gain 2). The derivation from the measured unit-gain
-frequencies and the divider's ratio on the extracted core is in
-``doc/alpha.rst``. The parasitic on the divider node X (77 fF to 132 fF,
-mostly the off groups' bottom plates) raises every code's 1 + alpha above its
-drawn value of 2 + code, to 3.24 + 0.96 code at tt, so the code sets alpha
-from 2.24 to about 16.6. The other codes are for test;
-``doc/stability_sweep.rst`` records the margin and peaking of all 16 codes in
-both ranges at tt.
+Each code gives its range the measured response nearest to maximally flat
+(a Q of 0.67 at both gains at tt, read from the closed-loop response). The
+code selects binary groups of the divider at their top plates, and on the
+extracted core every code's 1 + alpha lies within 3.9 % of 2 + code at every
+corner. The derivation, the extracted ratios and the Q at every corner are in
+``doc/alpha.rst``. The other codes are for test; ``doc/stability_sweep.rst``
+records the margin, peaking and Q of all 16 codes in both ranges at tt.
 
 Drawn core
 ----------
@@ -160,12 +158,14 @@ signoff/hazel_core.toml``). It measures 432 um by 127 um, 54,876 um2.
 
 Both capacitor arrays are common-centroid inside a ring of dummies. The gain
 array is 3 by 3 units of 12.86 um with C_F at the centre and the SW2 pair
-point-symmetric about it. The alpha array is 8 by 8 half-units of 5.72 um,
-every group a point-symmetric pair; the layout script checks each group's
-centroid against the array's centre. Every unit's top plate leaves through
-one TopVia2 onto TopMetal2. SUM runs from the gain array to A1 on its own
-TopMetal2 track between two grounded shields, and no OUT, CFB or COL wire
-crosses it. No lower metal runs under the alpha array. Both op-amp input
+point-symmetric about it. The alpha array is 8 by 8 positions at the pitch
+of its 5.72 um half-units, every group a point-symmetric pair, and the layout
+script checks each group's centroid against the array's centre. C_alpha1 and
+the fixed pair take the four centre positions, so that X's track to the
+switches is short. Each group's top plates are joined on TopMetal1 and leave
+on Metal5 tracks in the gaps between grounded bottom plates. SUM runs from
+the gain array to A1 on its own TopMetal2 track between two grounded shields,
+and no OUT, CFB or COL wire crosses it. Both op-amp input
 pairs are interdigitated in two-finger halves with a dummy finger at each
 end. ``layout/kit_rules.tcl`` measures LU.b (every N+ area within 20 um of a
 substrate tie; 10.8 um at worst) and the wide-line spacing rules on the
