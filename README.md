@@ -61,23 +61,24 @@ every corner, and both runs' verdicts.
 
 Every figure but the model's is from a transistor simulation. The 20-sample rows use the
 kit's mismatch models with fixed seeds. Noise is an estimate from .noise in
-each phase's static configuration with the sampled terms added. The divider's
-parasitic on X cannot hold the plan's 30 fF on the drawn array (77 fF to
-132 fF on the extracted core, mostly the off groups' own bottom plates), and
-the alpha codes are restated from the extracted ratio (`doc/alpha.rst`).
-Three attempts to select the divider's groups on X are recorded in the
-design notes; none held 30 fF at every code.
+each phase's static configuration with the sampled terms added. The divider
+selects its binary groups at their top plates, and C_alpha1 and the fixed
+pair are trimmed from the extracted core, so every code's 1 + alpha lies
+within 5 % of 2 + code at every corner (`doc/alpha.rst`). The stated codes
+are 3 at gain 8 and 1 at gain 2. X's parasitic cannot hold the plan's 30 fF
+at every code, because every selected half-unit's top plate and its group's
+wiring stay on X (145 fF at code 15), and the row is out of reach with four
+recorded attempts (design notes, Divider groups selected on X).
 
 Three planted faults are caught in CI: a bias bank mirror ratio off by one
 unit (row bias_pmos_unit) and A2's Miller capacitor drawn at a quarter of
 its size (row a2_margin_loaded), both in the leaf schematics, and the SUM
 shields moved onto the SUM track in the layout (LVS).
 
-With the release bars both runs end SIGNOFF FAIL, each on its one open row:
-divider_x_parasitic, and core_gain8_error, which is met with the core
-extracted but counts as met on the schematic only while the core's
-neighbours have no layout. An ordinary run, as in `.ci/run`, ends SIGNOFF
-OPEN.
+At a release, divider_x_parasitic may stand as out of reach with its
+records. core_gain8_error is met with the core extracted but counts as met on
+the schematic only while the core's neighbours have no layout, so it stays
+on the pending list. An ordinary run, as in `.ci/run`, ends SIGNOFF OPEN.
 
 The channel has no synthesised logic. Its only digital parts are the clock
 generator's non-overlapping gates and the G8 and code inverters, which are
