@@ -17,12 +17,12 @@ vrange range 0 dc 1
 * own capacitance. Between pulses the rest source in channel.inc holds its
 * node at the floating diffusion's level.
 cpd pd 0 2f
-ipd pd 0 pwl(0 0 {tstart+thigh+65n} 0 {tstart+thigh+70n} 0.02u {tstart+thigh+145n} 0.02u {tstart+thigh+150n} 0)
+ipd pd 0 pwl(0 0 1 0)
 rpin pd pinbias 1t
 vpinbias pinbias 0 2
 
 .control
-save v(col) v(sample) v(vob) v(vdd) v(xdut.p1e) v(xdut.p2) v(half) v(xpix.fd) v(pd)
+save v(col) v(sample) v(vob) v(vdd) v(xdut.p1e) v(xdut.p2) v(half)
 let ramp = vector(8)
 let ramp[0] = 0
 let ramp[1] = 0
@@ -44,32 +44,41 @@ let drop[4] = 0.125
 * then set for its column drop
 let ncycles = length(drop) + 1
 let calcurrent = 0.02u
+
+* every pulse is laid out before the run and the pause sets its current only,
+* because ngspice takes a PWL corner as a breakpoint only from the corner
+* before it and would step over pulses written during the pause
+let pulses = vector(8*ncycles)
+let k = 0
+while k < ncycles
+  let ttx = tstart + k*period + thigh + 50n
+  let pulses[8*k] = ttx + 15n
+  let pulses[8*k+1] = 0
+  let pulses[8*k+2] = ttx + 20n
+  let pulses[8*k+3] = 0
+  let pulses[8*k+4] = ttx + 95n
+  let pulses[8*k+5] = 0
+  let pulses[8*k+6] = ttx + 100n
+  let pulses[8*k+7] = 0
+  let k = k + 1
+end
+let pulses[3] = calcurrent
+let pulses[5] = calcurrent
+alter @ipd[pwl] = pulses
+
 let tgain = tstart + period - 20n
 stop when time = $&tgain
 let tstop = tstart+6*period+0.5u
-tran 1n $&tstop uic
+tran 1n $&tstop 0 10n uic
 let tsample0 = tstart + thigh
 meas tran colreset0 find v(col) at=$&tsample0
 let perunit = (colreset0 - v(col)[length(time)-1]) / calcurrent
 let perua = perunit*1u
 echo "column_v_per_ua = $&perua"
-let pulses = vector(8*ncycles)
-let k = 0
+let k = 1
 while k < ncycles
-  let ttx = tstart + k*period + thigh + 50n
-  if k = 0
-    let current = calcurrent
-  else
-    let current = drop[k-1]/perunit
-  end
-  let pulses[8*k] = ttx + 15n
-  let pulses[8*k+1] = 0
-  let pulses[8*k+2] = ttx + 20n
-  let pulses[8*k+3] = current
-  let pulses[8*k+4] = ttx + 95n
-  let pulses[8*k+5] = current
-  let pulses[8*k+6] = ttx + 100n
-  let pulses[8*k+7] = 0
+  let pulses[8*k+3] = drop[k-1]/perunit
+  let pulses[8*k+5] = drop[k-1]/perunit
   let k = k + 1
 end
 alter @ipd[pwl] = pulses

@@ -305,9 +305,9 @@ Peaking read against the DC paths
 Final value of a settling step
    A long amplify phase after a different history gives a column drop that
    differs by a fraction of a millivolt, eight times that at the output,
-   which is more than the 1 mV band. The settle bench repeats each step's
-   history before its long phase and moves the final value by the gain
-   times the remaining column difference.
+   which is more than the 1 mV band. The settle bench gives each judged
+   step's own amplify phase the long length, so the final value comes from
+   the same run and the same history as the step.
 
 Supply shift against its budget
    The channel's own output shift from 3.0 V to 3.6 V is 4.8 mV at tt
@@ -665,3 +665,302 @@ change of the column difference, which left it uncertain by about 0.17 mV
 keeps. At tt the figure reads 1.094 mV, and 0.27 mV to 0.71 mV at the other
 corners (``signoff sim signoff/hazel_column.toml supply`` at the five
 corners).
+
+CI time
+-------
+
+A clean-clone run of ``.ci/run`` took 64 minutes on 8 cores and 485
+CPU-minutes. Every channel transient ran ``tran 1n``, which in ngspice also
+caps the step at 1 ns, and ``settle`` ran its transient three times. The
+benches below were made faster without a change of row, sample count,
+corner or limit.
+
+The table gives each bench's CPU time. Before is the clean-clone figure
+where one was split out, and otherwise an estimate from one tt run on this
+machine times the bench's runs in CI. The tt columns are user and system
+time of one ``signoff sim`` run at tt with one job, and after is an estimate
+from those runs times the runs in CI until a clean-clone run exists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs in CI
+     - before, CPU min
+     - tt run before, s
+     - tt run after, s
+     - after, CPU min (estimate)
+   * - ``settle``
+     - 10
+     - 129
+     - 286
+     - 30.6
+     - 5.1
+   * - ``gain`` and ``core_gain``
+     - 28
+     - 110
+     - 100
+     - 28.1
+     - 13.1
+   * - ``inl``
+     - 6
+     - 65
+     - 263
+     - 88.6
+     - 8.9
+   * - ``model``
+     - 5
+     - 46
+     - 198
+     - 122
+     - 10.2
+   * - ``pins``
+     - 5
+     - 31
+     - 134
+     - 39.3
+     - 3.3
+   * - ``supply``
+     - 5
+     - 8.3 (estimate)
+     - 99
+     - 31.1
+     - 2.6
+   * - ``func``
+     - 5
+     - 7.1 (estimate)
+     - 85
+     - 25.0
+     - 2.1
+   * - ``adc_injection_levels``
+     - 5
+     - 4.0 (estimate)
+     - 48
+     - 17.9
+     - 1.5
+   * - every other bench
+     - 73
+     - 14.3 (estimate)
+     - 
+     - 
+     - 14.3
+
+On this machine the benches come to 182 CPU-minutes before and 61 after.
+The five benches with a clean-clone figure took 2.4 to 2.8 times as long
+there as their tt runs times their runs here. Scaled by the same factor, a
+clean-clone run would take about 170 CPU-minutes, or about 21 minutes on 8
+cores and 85 minutes on 2 if the runs share the cores evenly. ``.ci/run``
+now prints the wall time of each ``signoff run``.
+
+Step limit
+   The channel benches (``func``, ``pins``, ``gain``, ``settle``, ``inl``,
+   ``supply``) and ``adc_injection_levels`` keep their 1 ns print step and
+   cap the step at 10 ns. Every clock, reset, transfer, photocurrent and
+   supply corner is a breakpoint, where ngspice restarts with a short step,
+   and between them the step follows the truncation error (gear, reltol
+   1e-4). The rows compare levels within one run, so they hold while the
+   absolute levels move by up to 3.5 mV on the column and 13 mV at the
+   output. ``step`` keeps its 1 ns cap, because with 10 ns its gain-2
+   overshoot at ff_hot read 1.54 % in place of 0.06 %, and its gain-8
+   overshoot there fell to -0.001 %, which its lone maximum would fail.
+
+Photocurrent breakpoints
+   ngspice sets a PWL source's next breakpoint only when it reaches the
+   corner before it. The channel benches wrote the photocurrent pulses from
+   cycle 1 on at the calibration pause, so those pulses had no breakpoints
+   and only the 1 ns cap kept their charge close. With a 10 ns cap the
+   column levels then moved by up to 4.5 mV. Every pulse is now laid out
+   before the run, and the pause sets its current only. With the old 1 ns cap this alone moved ``func`` by at
+   most 0.0025 % of full scale.
+
+One settle run
+   ``settle`` ran its transient once for the judged steps and twice more
+   with cycle 2's and then cycle 4's amplify phase 6 us long for each step's
+   final value. It now runs once with both long phases. Up to where P2
+   would fall after a normal phase, the run is the same as a normal one, so
+   the judged window closes there, at the late P2 edge less the added
+   4.445 us. Step 4 now follows a long cycle 2, and its final value comes
+   from the same run, so it still has the step's own history.
+   ``p2_rise_4`` and ``p2_fall_4`` read 4.445 us later for that reason.
+
+Saved nodes
+   FD and the photodiode node were saved by five channel benches and read
+   by none, and ``settle`` also saved SAMPLE and VOB. They are no longer
+   saved.
+
+The rows' figures below come from ``signoff sim`` at tt and at the corner
+where each bench's tightest row has the least margin, and for
+``core_gain8_error`` from ``signoff run`` on ``hazel_core``. No row's figure
+moved by a tenth of its margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - where
+     - before
+     - after
+     - a tenth of the margin
+   * - function_typical, function_corners
+     - tt
+     - 0.08675 %
+     - 0.0848 %
+     - 0.091 %
+   * - function_corners
+     - ss_cold
+     - 0.1224 %
+     - 0.1204 %
+     - 0.088 %
+   * - supply_current
+     - tt
+     - 99.83 uA
+     - 99.83 uA
+     - 5.0 uA
+   * - pin_change_window
+     - tt
+     - 0.08925 %
+     - 0.0878 %
+     - 0.091 %
+   * - pin_change_window
+     - ss_cold
+     - 0.1239 %
+     - 0.1229 %
+     - 0.088 %
+   * - gain2_error
+     - tt
+     - -0.02865 %
+     - -0.03142 %
+     - 0.047 %
+   * - gain2_error
+     - ss_cold
+     - -0.03280 %
+     - -0.03382 %
+     - 0.047 %
+   * - gain8_error, core_gain8_error
+     - tt
+     - 0.02598 %
+     - 0.02262 %
+     - 0.047 %
+   * - gain8_error
+     - ss_cold
+     - -0.00658 %
+     - -0.00478 %
+     - 0.049 %
+   * - core_gain8_error
+     - ss_hot
+     - -0.01783 %
+     - -0.01616 %
+     - 0.048 %
+   * - core_gain8_error
+     - ff_cold
+     - 0.03843 %
+     - 0.03937 %
+     - 0.046 %
+   * - gain2_error_mismatch
+     - tt, 20 samples
+     - -0.1133 % to 0.0898 %
+     - -0.1149 % to 0.0885 %
+     - 0.039 %
+   * - gain8_error_mismatch
+     - tt, 20 samples
+     - -0.1315 % to 0.1468 %
+     - -0.1303 % to 0.1466 %
+     - 0.035 %
+   * - offset_sigma_gain8 (stretch)
+     - tt, 20 samples
+     - 0.281 mV
+     - 0.301 mV
+     - 0.072 mV
+   * - column_fullscale_gain2
+     - tt
+     - 0.6273 V
+     - 0.6268 V
+     - 2.7 mV
+   * - column_fullscale_gain2
+     - ss_cold
+     - 0.6258 V
+     - 0.6243 V
+     - 2.6 mV
+   * - column_sink_saturated_gain2
+     - tt
+     - 583.0 mV
+     - 583.7 mV
+     - 53 mV
+   * - column_sink_saturated_gain2
+     - ss_cold
+     - 375.3 mV
+     - 377.0 mV
+     - 33 mV
+   * - settling_gain8
+     - tt
+     - 0.6236 us
+     - 0.6172 us
+     - 0.088 us
+   * - settling_gain8
+     - ss_hot
+     - 0.8273 us
+     - 0.8270 us
+     - 0.067 us
+   * - settling_gain8_125c (stretch)
+     - tt
+     - 0.8119 us
+     - 0.8066 us
+     - 0.069 us
+   * - settling_gain8_125c (stretch)
+     - ss_hot
+     - 0.8894 us
+     - 0.8882 us
+     - 0.061 us
+   * - inl_gain8
+     - tt, -40 C and 105 C
+     - 0.00856 %, 0.00784 %
+     - 0.00994 %, 0.00826 %
+     - 0.019 %
+   * - inl_gain8
+     - ss_cold, -40 C and 105 C
+     - 0.00891 %, 0.02278 %
+     - 0.00886 %, 0.02498 %
+     - 0.018 %
+   * - supply_shift_gain8
+     - tt
+     - 1.094 mV
+     - 1.149 mV
+     - 0.39 mV
+   * - model_gain8_agreement
+     - tt
+     - 0.0659 %
+     - 0.0625 %
+     - 0.023 %
+   * - model_gain8_agreement
+     - ff_cold
+     - 0.0715 %
+     - 0.0725 %
+     - 0.023 %
+   * - model_ramp_inl_gain8, model_ramp_inl_gain2
+     - tt
+     - 0.000546 %, 0.000363 %
+     - 0.000548 %, 0.000364 %
+     - 0.020 %
+   * - model_ramp_inl_gain8, model_ramp_inl_gain2
+     - ff_cold
+     - 0.000637 %, 0.000418 %
+     - 0.000636 %, 0.000418 %
+     - 0.020 %
+   * - adc_injection_slope_levels
+     - tt
+     - 0.04473 mV/V
+     - 0.04473 mV/V
+     - 0.076 mV/V
+   * - adc_injection_slope_levels
+     - ff_cold
+     - 0.07169 mV/V
+     - 0.07171 mV/V
+     - 0.073 mV/V
+
+Figures without a row moved with the absolute levels, and
+``column_v_per_ua`` by up to 0.84 %. ``gain.g8_residue_pct`` read about
+1.4e7 % after in three of the 21 tt runs (nominal and samples 11 and 19),
+against about 6e-5 % before. The output was settled in every run,
+so the three printed samples differ only in their last digit, and the
+residue's ratio of two such differences came out 0.99999999997 rather than
+exactly 1, which the geometric estimate divides by its distance from 1.

@@ -24,7 +24,7 @@ while k < levels
 end
 alter @vout[pwl] = steps
 let tstop = 2u + 3.2u*levels + 1u
-tran 1n $&tstop
+tran 1n $&tstop 0 10n
 
 * hold step of each level, from 20 ns before to 200 ns after the P2 edge
 let half = 0.5*vecmax(v(vref))
