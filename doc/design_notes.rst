@@ -678,8 +678,13 @@ corner or limit.
 The table gives each bench's CPU time. Before is the clean-clone figure
 where one was split out, and otherwise an estimate from one tt run on this
 machine times the bench's runs in CI. The tt columns are user and system
-time of one ``signoff sim`` run at tt with one job, and after is an estimate
-from those runs times the runs in CI until a clean-clone run exists.
+time of one ``signoff sim`` run at tt with one job. After is from the
+clean-clone run of ``.ci/run`` with an empty HOME on 2026-12-25, with the
+redrawn divider and the stated codes 3 and 1. Its split by bench was taken
+by reading every simulator process's CPU time once a second, so a run
+shorter than a second is missed. The rest of the 55.5 CPU-minutes (about
+5 minutes) is signoff itself, the unit tests, the netlists and the
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -689,68 +694,68 @@ from those runs times the runs in CI until a clean-clone run exists.
      - before, CPU min
      - tt run before, s
      - tt run after, s
-     - after, CPU min (estimate)
+     - after, clean clone, CPU min
    * - ``settle``
      - 10
      - 129
      - 286
      - 30.6
-     - 5.1
+     - 4.1
    * - ``gain`` and ``core_gain``
      - 28
      - 110
      - 100
      - 28.1
-     - 13.1
+     - 11.3
    * - ``inl``
      - 6
      - 65
      - 263
      - 88.6
-     - 8.9
+     - 6.9
    * - ``model``
      - 5
      - 46
      - 198
      - 122
-     - 10.2
+     - 7.0
    * - ``pins``
      - 5
      - 31
      - 134
      - 39.3
-     - 3.3
+     - 3.0
    * - ``supply``
      - 5
      - 8.3 (estimate)
      - 99
      - 31.1
-     - 2.6
+     - 2.2
    * - ``func``
      - 5
      - 7.1 (estimate)
      - 85
      - 25.0
-     - 2.1
+     - 1.6
    * - ``adc_injection_levels``
      - 5
      - 4.0 (estimate)
      - 48
      - 17.9
-     - 1.5
+     - 1.3
    * - every other bench
      - 73
      - 14.3 (estimate)
      - 
      - 
-     - 14.3
+     - 13.0
 
-On this machine the benches come to 182 CPU-minutes before and 61 after.
-The five benches with a clean-clone figure took 2.4 to 2.8 times as long
-there as their tt runs times their runs here. Scaled by the same factor, a
-clean-clone run would take about 170 CPU-minutes, or about 21 minutes on 8
-cores and 85 minutes on 2 if the runs share the cores evenly. ``.ci/run``
-now prints the wall time of each ``signoff run``.
+The clean-clone run took 8 minutes 58 seconds on 8 cores and 55.5
+CPU-minutes (``hazel_column`` 8 min 20 s, ``hazel_core`` 31 s, as
+``.ci/run`` prints them), against 64 minutes and 485 CPU-minutes before. On
+2 cores the same work comes to about 28 minutes if the runs share the cores
+evenly. In the run, ``step`` (4.6 CPU-minutes) keeps its 1 ns cap, for the
+reason below.
 
 Step limit
    The channel benches (``func``, ``pins``, ``gain``, ``settle``, ``inl``,
@@ -770,8 +775,8 @@ Photocurrent breakpoints
    cycle 1 on at the calibration pause, so those pulses had no breakpoints
    and only the 1 ns cap kept their charge close. With a 10 ns cap the
    column levels then moved by up to 4.5 mV. Every pulse is now laid out
-   before the run, and the pause sets its current only. With the old 1 ns cap this alone moved ``func`` by at
-   most 0.0025 % of full scale.
+   before the run, and the pause sets its current only. With the old 1 ns
+   cap this alone moved ``func`` by at most 0.0025 % of full scale.
 
 One settle run
    ``settle`` ran its transient once for the judged steps and twice more
@@ -964,3 +969,16 @@ against about 6e-5 % before. The output was settled in every run,
 so the three printed samples differ only in their last digit, and the
 residue's ratio of two such differences came out 0.99999999997 rather than
 exactly 1, which the geometric estimate divides by its distance from 1.
+
+Between the landed channel's results and the clean-clone run above, the
+divider, the stated codes, A1's nulling resistor and A2's Miller capacitor
+changed as well, so some figures moved by more than a tenth of their margin
+for those reasons and not for the benches. At ff_hot the gain-2 peaking fell
+from 0.67 dB to 0.26 dB, the composite margins rose from 61 and 51 deg to 62
+and 55 deg, and ``stab_op_outputs`` fell from 6.1 mV to 4.0 mV, with the new
+codes. A1's reset-loop margin in its block bench rose by about 5 deg with the
+longer nulling resistor. A2's slew fell from 13.5 V/us to 12.4 V/us at ss_hot
+with the larger Miller capacitor. The divider rows follow the redrawn divider
+(``doc/alpha.rst``). ``supply_shift_gain8`` at ff_cold moved from 0.469 mV to
+0.303 mV, within a tenth of its margin; the old divider with the new supply
+bench read 0.471 mV there, so the change comes with the divider.
