@@ -58,7 +58,9 @@ alter @ipd[pwl] = pulses
 let tgain = tstart + period - 20n
 stop when time = $&tgain
 let tstop = tstart+5*period+0.5u
-tran 1n $&tstop 0 10n uic
+* the step is capped at 5 ns, not 10 ns, because the full-scale row judges
+* the column level itself, which moved by 3.3 mV at ff_cold with 10 ns
+tran 1n $&tstop 0 5n uic
 let tsample0 = tstart + thigh
 meas tran colreset0 find v(col) at=$&tsample0
 let perunit = (colreset0 - v(col)[length(time)-1]) / calcurrent

@@ -340,57 +340,57 @@ parasitic on X, which is printed as missed with its worst figure.
      - source
    * - gain error, gain 2
      - within ±0.5 %
-     - -0.046 %
+     - -0.045 %
      - ff_hot
      - extracted core
    * - gain error, gain 8
      - within ±0.5 %
-     - +0.038 %
-     - ff_cold
+     - -0.053 %
+     - ss_hot
      - extracted core
    * - gain error, 20 mismatch samples, gain 2 / gain 8
      - within ±0.5 %
-     - -0.11 % / +0.15 %
+     - -0.11 % / +0.14 %
      - tt
      - extracted core
    * - gain error at gain 8, core configuration (``core_gain8_error``)
      - within ±0.5 %
-     - +0.038 %
-     - ff_cold
+     - -0.053 %
+     - ss_hot
      - extracted core; open, as the neighbours have no layout
    * - held output error, both ranges, mid-scale, at tt
      - 1 % of full scale
-     - 0.087 %
+     - 0.12 %
      - tt
      - extracted core
    * - held output error, both ranges, mid-scale
      - 1 % of full scale
-     - 0.12 %
+     - 0.14 %
      - ss_cold
      - extracted core
    * - gain-8 settling, 1 V step to 0.1 %
      - 1.5 us
-     - 0.83 us
+     - 0.82 us
      - ss_hot
      - extracted core
    * - gain-8 settling at 125 C
      - 1.5 us (stretch)
-     - 0.89 us
+     - 0.88 us
      - ss_cold
      - extracted core
    * - gain-8 INL, 0.5 V to 2.5 V, 17 levels, 3.0 V
      - 0.2 % of full scale
-     - 0.023 %
+     - 0.027 %
      - ss, 105 C
      - extracted core
    * - input-referred noise, gain 8, 105 C (estimate)
      - 300 uV rms
-     - 252 uV rms
+     - 253 uV rms
      - ss_hot
      - schematic, extracted loads
    * - output shift, 3.0 V to 3.6 V, gain 8, fixed column signal
      - 5 mV
-     - 1.09 mV
+     - 1.14 mV
      - tt
      - extracted core
    * - supply current, 3.3 V, 27 C (VDD and the column current)
@@ -400,57 +400,57 @@ parasitic on X, which is printed as missed with its worst figure.
      - extracted core
    * - output offset sigma at gain 8, 20 samples
      - 1 mV (stretch)
-     - 0.28 mV
+     - 0.27 mV
      - tt
      - extracted core
    * - phase margin, A1 / A2 in their reset loops
      - 45 deg
-     - 76 / 86 deg
+     - 80 / 88 deg
      - ff_hot
      - schematic, extracted loads
    * - phase margin, composite at gain 8 / gain 2
      - 45 deg
-     - 61 / 51 deg
+     - 62 / 55 deg
      - ff_hot
      - schematic, extracted loads
    * - closed-loop peaking, gain 8 / gain 2
      - 1 dB
-     - 0.08 / 0.67 dB
+     - 0.07 / 0.26 dB
      - ff_hot
      - schematic, extracted loads
    * - overshoot of a small baseline step, gain 8 / gain 2
      - 12 %
-     - 0.013 / 0.062 %
-     - ff_cold / ff_hot
+     - 0.015 / 0.0098 %
+     - ff_cold
      - extracted core
    * - column difference at the gain-2 full scale, sink saturated
      - 0.6 V, 50 mV above saturation
-     - 0.626 V, 375 mV
+     - 0.624 V, 377 mV
      - ss_cold
      - extracted core
    * - pin changes at the window's limits
      - 1 % of full scale
-     - 0.12 %
-     - ss_cold
+     - 0.14 %
+     - ss_hot
      - extracted core
    * - 1 + alpha at the stated codes, gain 8 / gain 2
-     - Q 0.667 to 0.75 / 0.82
-     - 5.07 to 5.30 / 3.13 to 3.37
+     - within 5 % of 5 / 3
+     - 5.03 to 5.16 / 3.02 to 3.12
      - every corner
      - extracted core
    * - parasitic on the divider node X, worst code
      - 30 fF
-     - 85.5 fF, missed
-     - ss_hot
-     - schematic with the extracted plate estimates
+     - 146 fF, out of reach
+     - ff_hot
+     - extracted core
    * - model against transistors, gain-8 gain
      - 0.3 %
-     - 0.072 %
+     - 0.071 %
      - ff_cold
      - model; transistor run with the core extracted
    * - 256-step ramp INL, gain 8 / gain 2
      - 0.2 % of full scale
-     - 0.00078 % / 0.00050 %
+     - 0.00076 % / 0.00048 %
      - ss_cold
      - model
    * - area of the drawn core

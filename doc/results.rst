@@ -10,7 +10,7 @@ from the leaf schematics with the extracted core's loads, or schematics
 alone. The model rows come from the real-number model, whose
 parameters come from block runs at the same corner (doc/model.rst).
 
-Run: signoff run --release on both configurations, 2026-12-25.
+Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurations, 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Run: signoff run --release on both configurations, 2026-12-25.
      - netlist
    * - function_typical
      - % of full scale
-     - 0.08675
+     - 0.1162
      -
      -
      -
@@ -35,29 +35,29 @@ Run: signoff run --release on both configurations, 2026-12-25.
      - core extracted, neighbours schematic
    * - function_corners
      - % of full scale
-     - 0.08675
-     - 0.1224
-     - 0.0845
-     - 0.1105
-     - 0.0909
+     - 0.1162
+     - 0.1414
+     - 0.1359
+     - 0.1389
+     - 0.1184
      -
      - core extracted, neighbours schematic
    * - gain2_error
      - %
-     - -0.02865
-     - -0.0328
-     - -0.02755
-     - -0.02936
-     - -0.04618
+     - -0.02913
+     - -0.0313
+     - -0.03781
+     - -0.03065
+     - -0.04469
      -
      - core extracted, neighbours schematic
    * - gain8_error
      - %
-     - 0.02598
-     - -0.00658
-     - -0.01783
-     - 0.03843
-     - -0.01066
+     - 0.02494
+     - -0.007073
+     - -0.05347
+     - 0.03795
+     - -0.007832
      -
      - core extracted, neighbours schematic
    * - gain2_error_mismatch
@@ -67,7 +67,7 @@ Run: signoff run --release on both configurations, 2026-12-25.
      -
      -
      -
-     - -0.1133 to 0.08979 (20)
+     - -0.1142 to 0.07989 (20)
      - core extracted, neighbours schematic
    * - gain8_error_mismatch
      - %
@@ -76,42 +76,42 @@ Run: signoff run --release on both configurations, 2026-12-25.
      -
      -
      -
-     - -0.1315 to 0.1468 (20)
+     - -0.1232 to 0.1437 (20)
      - core extracted, neighbours schematic
    * - settling_gain8
      - us
-     - 0.6236
-     - 0.5758
-     - 0.8273
-     - 0.4787
-     - 0.6817
+     - 0.6138
+     - 0.5691
+     - 0.815
+     - 0.472
+     - 0.6834
      -
      - core extracted, neighbours schematic
    * - inl_gain8
      - % of full scale
-     - 0.008565 (temp=-40 vdd=3.0), 0.007836 (temp=105 vdd=3.0)
-     - 0.008911 (temp=-40 vdd=3.0), 0.02278 (temp=105 vdd=3.0)
+     - 0.00838 (temp=-40 vdd=3.0), 0.009341 (temp=105 vdd=3.0)
+     - 0.007846 (temp=-40 vdd=3.0), 0.02693 (temp=105 vdd=3.0)
      -
-     - 0.00496 (temp=-40 vdd=3.0), 0.004361 (temp=105 vdd=3.0)
+     - 0.008738 (temp=-40 vdd=3.0), 0.008106 (temp=105 vdd=3.0)
      -
      -
      - core extracted, neighbours schematic
    * - noise_gain8
      - uV rms
-     - 239.3 (temp=105)
+     - 240.3 (temp=105)
      -
-     - 251.9 (temp=105)
+     - 252.8 (temp=105)
      -
-     - 236.8 (temp=105)
+     - 237.6 (temp=105)
      -
      - leaf schematics, extracted loads
    * - supply_shift_gain8
      - mV
-     - 1.094
-     - 0.709
-     - 0.265
-     - 0.469
-     - 0.433
+     - 1.143
+     - 0.746
+     - 0.24
+     - 0.303
+     - 0.441
      -
      - core extracted, neighbours schematic
    * - supply_current
@@ -125,88 +125,88 @@ Run: signoff run --release on both configurations, 2026-12-25.
      - core extracted, neighbours schematic
    * - a1_phase_margin
      - deg
-     - 79.86
-     - 83.82
-     - 79.66
-     - 79.2
-     - 76.34
+     - 85.23
+     - 90.74
+     - 84.46
+     - 84.99
+     - 80.34
      -
      - leaf schematics, extracted loads
    * - a2_phase_margin
      - deg
-     - 93.26
-     - 100.5
-     - 92.1
-     - 92.93
-     - 86.38
+     - 94.94
+     - 102.4
+     - 93.63
+     - 94.83
+     - 87.98
      -
      - leaf schematics, extracted loads
    * - gain8_phase_margin
      - deg
-     - 63.83
-     - 67.61
-     - 63.95
-     - 63.29
-     - 60.88
+     - 65.81
+     - 70.25
+     - 65.74
+     - 65.37
+     - 62.25
      -
      - leaf schematics, extracted loads
    * - gain2_phase_margin
      - deg
-     - 56.21
-     - 61.92
-     - 56.4
-     - 55.25
-     - 51.34
+     - 60.97
+     - 67.25
+     - 60.88
+     - 60.2
+     - 55.48
      -
      - leaf schematics, extracted loads
    * - gain8_peaking
      - dB
-     - 0.01278
      - 0
      - 0
-     - 0.04226
-     - 0.07501
+     - 0
+     - 0.009446
+     - 0.07013
      -
      - leaf schematics, extracted loads
    * - gain2_peaking
      - dB
-     - 0.2995
-     - 0.05966
-     - 0.2531
-     - 0.4032
-     - 0.6668
+     - 0.03146
+     - 0
+     - 0.02728
+     - 0.05816
+     - 0.2576
      -
      - leaf schematics, extracted loads
    * - model_gain8_agreement
      - %
-     - 0.06593
-     - 0.03511
-     - 0.0298
-     - 0.07155
-     - 0.03322
+     - 0.06498
+     - 0.03472
+     - 0.005671
+     - 0.07105
+     - 0.03628
      -
      - model, from block runs at the corner
    * - model_ramp_inl_gain8
      - % of full scale
-     - 0.0005463
-     - 0.0007808
-     - 0.0003359
-     - 0.0006372
-     - 0.0001693
+     - 0.0005261
+     - 0.0007598
+     - 0.0003167
+     - 0.0006102
+     - 0.0001322
      -
      - model, from block runs at the corner
    * - model_ramp_inl_gain2
      - % of full scale
-     - 0.0003628
-     - 0.0004966
-     - 0.0002423
-     - 0.0004184
-     - 0.000156
+     - 0.0003398
+     - 0.0004766
+     - 0.000219
+     - 0.0003898
+     - 0.0001151
      -
      - model, from block runs at the corner
    * - offset_sigma_gain8
      - mV
-     -
+     - 0.2735 (sigma of 20 samples)
      -
      -
      -
@@ -215,92 +215,92 @@ Run: signoff run --release on both configurations, 2026-12-25.
      - core extracted, neighbours schematic
    * - settling_gain8_125c
      - us
-     - 0.8119 (temp=125)
-     - 0.8894 (temp=125)
-     - 0.8894 (temp=125)
-     - 0.7346 (temp=125)
-     - 0.7346 (temp=125)
+     - 0.7995 (temp=125)
+     - 0.875 (temp=125)
+     - 0.875 (temp=125)
+     - 0.7284 (temp=125)
+     - 0.7284 (temp=125)
      -
      - core extracted, neighbours schematic
    * - step_overshoot_gain8
      - %
-     - 0.003299
-     - 0.005499
+     - 0.004394
+     - 0.007693
      - 0
-     - 0.0131
+     - 0.01529
      - 0
      -
      - core extracted, neighbours schematic
    * - step_overshoot_gain2
      - %
-     - 0.009841
-     - 0.009855
-     - 0.003277
-     - 0.009801
-     - 0.0618
+     - 0.00656
+     - 0.006571
+     - 0.003272
+     - 0.009804
+     - 0.003249
      -
      - core extracted, neighbours schematic
    * - pin_change_window
      - % of full scale
-     - 0.08925
-     - 0.1239
-     - 0.0865
-     - 0.1119
-     - 0.0919
+     - 0.1162
+     - 0.1404
+     - 0.1364
+     - 0.1389
+     - 0.1184
      -
      - core extracted, neighbours schematic
    * - column_fullscale_gain2
      - V
-     - 0.6273
-     - 0.6258
-     - 0.6276
-     - 0.6261
-     - 0.6282
+     - 0.6265
+     - 0.6242
+     - 0.6257
+     - 0.622
+     - 0.6272
      -
      - core extracted, neighbours schematic
    * - stab_op_sum
      - mV
-     - 0.01226
-     - 0.009132
-     - 0.008914
-     - 0.01732
-     - 0.00386
+     - 0.01116
+     - 0.008532
+     - 0.008414
+     - 0.01602
+     - 0.0003603
      -
      - leaf schematics, extracted loads
    * - stab_op_outputs
      - mV
-     - 3.136
-     - 3.447
-     - 2.53
-     - 4.439
-     - 6.132
+     - 3.318
+     - 3.679
+     - 2.871
+     - 4.685
+     - 3.962
      -
      - leaf schematics, extracted loads
    * - stab_op_divider
      - mV
-     - 1.842
-     - 1.029
-     - 0.3756
-     - 4.224
-     - 3.553
+     - 1.44
+     - 0.6776
+     - 0.02419
+     - 3.711
+     - 2.828
      -
      - leaf schematics, extracted loads
    * - noise_op_sum
      - mV
-     - 0.008844 (temp=105)
+     - 0.008944 (temp=105)
      -
-     - 0.008914 (temp=105)
+     - 0.008414 (temp=105)
      -
-     - 0.00386 (temp=105)
+     - 0.0003603 (temp=105)
      -
      - leaf schematics, extracted loads
    * - column_sink_saturated_gain2
      - mV
-     - 583
-     - 375.3
-     - 416.4
-     - 766.7
-     - 807.1
+     - 584
+     - 377.1
+     - 418.3
+     - 771
+     - 808.3
      -
      - core extracted, neighbours schematic
    * - pixel_column_swing
@@ -359,11 +359,11 @@ Run: signoff run --release on both configurations, 2026-12-25.
      - schematic
    * - a1_reset_margin_block
      - deg
-     - 73.12
-     - 77.3
-     - 75.54
-     - 69.4
-     - 69.43
+     - 78.43
+     - 84.05
+     - 80.4
+     - 74.95
+     - 73.42
      -
      - schematic
    * - a2_dc_gain
@@ -377,20 +377,20 @@ Run: signoff run --release on both configurations, 2026-12-25.
      - schematic
    * - a2_margin_loaded
      - deg
-     - 79.24
-     - 86.82
-     - 80.62
-     - 76.11
-     - 71.38
+     - 82.25
+     - 90
+     - 83.33
+     - 79.44
+     - 74.3
      -
      - schematic
    * - a2_slew
      - V/us
-     - 14.74
-     - 13.68
      - 13.54
-     - 16.05
-     - 15.67
+     - 12.47
+     - 12.42
+     - 14.83
+     - 14.6
      -
      - schematic
    * - clock_gap_p1e_p1
@@ -440,11 +440,29 @@ Run: signoff run --release on both configurations, 2026-12-25.
      - schematic
    * - divider_x_parasitic
      - fF
-     - 79.68
-     - 85.34
-     - 85.48
-     - 73.97
-     - 74.95
+     - 145
+     - 144.3
+     - 144.7
+     - 145.5
+     - 146
+     -
+     - core extracted, neighbours schematic
+   * - divider_alpha_error
+     - %
+     - 2.211
+     - 3.739
+     - 3.583
+     - 3.771
+     - 3.888
+     -
+     - core extracted, neighbours schematic
+   * - select_switch_pole
+     - 
+     - 19.91
+     - 15.87
+     - 12.98
+     - 27.9
+     - 23.66
      -
      - schematic
    * - adc_injection_slope
@@ -458,37 +476,37 @@ Run: signoff run --release on both configurations, 2026-12-25.
      - schematic
    * - divider_ratio_gain8
      - 
-     - 5.175
-     - 5.073
-     - 5.077
-     - 5.295
-     - 5.299
+     - 5.091
+     - 5.032
+     - 5.035
+     - 5.16
+     - 5.163
      -
      - core extracted, neighbours schematic
    * - divider_ratio_gain2
      - 
-     - 3.236
-     - 3.129
-     - 3.133
-     - 3.362
-     - 3.367
+     - 3.06
+     - 3.015
+     - 3.018
+     - 3.113
+     - 3.117
      -
      - core extracted, neighbours schematic
    * - adc_injection_slope_levels
      - mV/V
      - 0.04473
-     - 0.04104
+     - 0.04118
      - 0.02117
-     - 0.07169
-     - 0.04295
+     - 0.07171
+     - 0.04297
      -
      - schematic
    * - core_gain8_error
      - %
-     - 0.02598
+     - 0.02494
      -
-     - -0.01783
-     - 0.03843
+     - -0.05347
+     - 0.03795
      -
      -
      - core extracted, neighbours schematic
@@ -509,12 +527,12 @@ SIGNOFF OPEN.
      - items not passed
      - other figures
    * - hazel_column
-     - yes
-     - SIGNOFF FAIL
+     - no
+     - SIGNOFF OPEN
      - spec: divider_x_parasitic (fail)
      - none
    * - hazel_core
-     - yes
-     - SIGNOFF FAIL
+     - no
+     - SIGNOFF OPEN
      - spec: core_gain8_error (fail)
-     - core.area_um2 = 54876.2, core.wiring_fF = 759.836
+     - core.area_um2 = 54717.5, core.wiring_fF = 724.057

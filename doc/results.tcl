@@ -77,8 +77,8 @@ foreach path $paths {
         set units($row) $unit
         set sources($row) $netlist
         # a sample or an extra condition is kept apart from the plain corner
-        set corner [lindex $where 0]
-        set rest [lrange $where 1 end]
+        # a statistic reads "tt, sigma of 20 samples"
+        regexp {^([^ ,]+),? *(.*)$} $where -> corner rest
         if {[string match "sample *" $rest]} {
             lappend samples($row) $value
         } else {

@@ -23,9 +23,9 @@ at each gain. Every device is sg13_hv MOS, cap_cmim or rppd, on one 3.0 to
 
 Worst figure over the corners (tt; ss and ff at -40 C and 105 C with the
 supply at its own end) of the last whole runs of both configurations,
-`signoff run signoff/hazel_column.toml --release` and `signoff run
-signoff/hazel_core.toml --release` of 2026-12-25. The core (A1, A2, the SUM
-reset and both capacitor arrays) is drawn: 432 um by 127 um, 54,876 um2,
+`signoff run signoff/hazel_column.toml` and `signoff run
+signoff/hazel_core.toml` in `.ci/run` on a clean clone of 2026-12-25. The core (A1, A2, the SUM
+reset and both capacitor arrays) is drawn: 431 um by 127 um, 54,717 um2,
 clean in DRC and LVS. The source column says what each figure was simulated
 on: the channel with the core extracted and its neighbours (pixel, load, bias
 bank, clock generator, CDS switches) from their schematics ("extracted
@@ -37,27 +37,28 @@ every corner, and both runs' verdicts.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| held output error, typical (function_typical) | at most 1 % of full scale | 0.087 % | tt | extracted core |
-| held output error, every corner (function_corners) | at most 1 % of full scale | 0.12 % | ss_cold | extracted core |
-| gain error, gain 2 | within ±0.5 % | -0.046 % | ff_hot | extracted core |
-| gain error, gain 8 | within ±0.5 % | +0.038 % | ff_cold | extracted core |
-| gain error over 20 mismatch samples, gain 2 / gain 8 | within ±0.5 % | -0.11 % / +0.15 % | tt | extracted core |
-| gain-8 gain error, core configuration (core_gain8_error; open while the neighbours have no layout) | within ±0.5 % | +0.038 % | ff_cold | extracted core |
-| gain-8 settling of a 1 V step to 0.1 % | at most 1.5 us | 0.83 us | ss_hot | extracted core |
-| gain-8 INL, 17 levels, 3.0 V | at most 0.2 % of full scale | 0.023 % | ss, 105 C | extracted core |
-| input-referred noise at gain 8, 105 C (estimate) | at most 300 uV rms | 252 uV | ss_hot | schematic, extracted loads |
-| output shift, 3.0 V to 3.6 V, gain 8 | at most 5 mV | 1.09 mV | tt | extracted core |
+| held output error, typical (function_typical) | at most 1 % of full scale | 0.12 % | tt | extracted core |
+| held output error, every corner (function_corners) | at most 1 % of full scale | 0.14 % | ss_cold | extracted core |
+| gain error, gain 2 | within ±0.5 % | -0.045 % | ff_hot | extracted core |
+| gain error, gain 8 | within ±0.5 % | -0.053 % | ss_hot | extracted core |
+| gain error over 20 mismatch samples, gain 2 / gain 8 | within ±0.5 % | -0.11 % / +0.14 % | tt | extracted core |
+| gain-8 gain error, core configuration (core_gain8_error; open while the neighbours have no layout) | within ±0.5 % | -0.053 % | ss_hot | extracted core |
+| gain-8 settling of a 1 V step to 0.1 % | at most 1.5 us | 0.82 us | ss_hot | extracted core |
+| gain-8 INL, 17 levels, 3.0 V | at most 0.2 % of full scale | 0.027 % | ss, 105 C | extracted core |
+| input-referred noise at gain 8, 105 C (estimate) | at most 300 uV rms | 253 uV | ss_hot | schematic, extracted loads |
+| output shift, 3.0 V to 3.6 V, gain 8 | at most 5 mV | 1.14 mV | tt | extracted core |
 | supply current at 3.3 V, 27 C | at most 150 uA | 99.8 uA | tt | extracted core |
-| phase margin: A1 reset loop / A2 reset loop | at least 45 deg | 76 / 86 deg | ff_hot | schematic, extracted loads |
-| phase margin: composite at gain 8 / gain 2 | at least 45 deg | 61 / 51 deg | ff_hot | schematic, extracted loads |
-| closed-loop peaking at gain 8 / gain 2 | at most 1 dB | 0.08 / 0.67 dB | ff_hot | schematic, extracted loads |
-| small-step overshoot at gain 8 / gain 2 | at most 12 % | 0.013 / 0.062 % | ff_cold / ff_hot | extracted core |
-| offset sigma at gain 8, 20 samples (stretch) | at most 1 mV | 0.28 mV | tt | extracted core |
-| gain-8 settling at 125 C (stretch) | at most 1.5 us | 0.89 us | ss_cold | extracted core |
-| divider X parasitic (the plan's budget) | at most 30 fF | 85.5 fF, missed | ss_hot | schematic |
-| model against transistors, gain-8 gain | at most 0.3 % | 0.072 % | ff_cold | model; transistor run with the core extracted |
-| 256-step ramp INL through the model, gain 8 / gain 2 | at most 0.2 % of full scale | 0.00078 % / 0.00050 % | ss_cold | model |
-| area of the drawn core | | 54,876 um2 | | drawn core |
+| phase margin: A1 reset loop / A2 reset loop | at least 45 deg | 80 / 88 deg | ff_hot | schematic, extracted loads |
+| phase margin: composite at gain 8 / gain 2 | at least 45 deg | 62 / 55 deg | ff_hot | schematic, extracted loads |
+| closed-loop peaking at gain 8 / gain 2 | at most 1 dB | 0.07 / 0.26 dB | ff_hot | schematic, extracted loads |
+| small-step overshoot at gain 8 / gain 2 | at most 12 % | 0.015 / 0.0098 % | ff_cold | extracted core |
+| offset sigma at gain 8, 20 samples (stretch) | at most 1 mV | 0.27 mV | tt | extracted core |
+| gain-8 settling at 125 C (stretch) | at most 1.5 us | 0.88 us | ss_cold | extracted core |
+| 1 + alpha against 2 + code, worst of 16 codes (divider_alpha_error) | within 5 % | 3.9 % | ff_hot | extracted core |
+| divider X parasitic (the plan's budget) | at most 30 fF | 146 fF, out of reach | ff_hot | extracted core |
+| model against transistors, gain-8 gain | at most 0.3 % | 0.071 % | ff_cold | model; transistor run with the core extracted |
+| 256-step ramp INL through the model, gain 8 / gain 2 | at most 0.2 % of full scale | 0.00076 % / 0.00048 % | ss_cold | model |
+| area of the drawn core | | 54,717 um2 | | drawn core |
 
 Every figure but the model's is from a transistor simulation. The 20-sample rows use the
 kit's mismatch models with fixed seeds. Noise is an estimate from .noise in
