@@ -149,7 +149,7 @@ Drawn core
 The core (A1, A2, the SUM reset cell, the alpha array and the gain array) is
 drawn by ``layout/core.tcl`` from the kit's Magic device generators and is
 clean in the kit's DRC deck and in LVS (``signoff run
-signoff/hazel_core.toml``). It measures 432 um by 127 um, 54,876 um2.
+signoff/hazel_core.toml``). It measures 431 um by 127 um, 54,717 um2.
 
 .. figure:: core_layout.png
 
@@ -187,10 +187,10 @@ the schematics carried:
      - 72 fF
      - 28 fF
    * - X
-     - 50 fF, and 1.8 fF a half-unit of every off group's plate
-     - none
+     - 28 fF, and 18 fF to 37 fF on each group's plates, track and bus, which X carries while the group is selected
+     - none on X, the group estimates in the alpha array
    * - OUT
-     - 64 fF
+     - 59 fF
      - 45 fF
 
 Bench pixel
@@ -340,22 +340,22 @@ parasitic on X, which is printed as missed with its worst figure.
      - source
    * - gain error, gain 2
      - within ±0.5 %
-     - -0.045 %
+     - -0.044 %
      - ff_hot
      - extracted core
    * - gain error, gain 8
      - within ±0.5 %
-     - -0.053 %
+     - -0.049 %
      - ss_hot
      - extracted core
    * - gain error, 20 mismatch samples, gain 2 / gain 8
      - within ±0.5 %
-     - -0.11 % / +0.14 %
+     - -0.12 % / +0.15 %
      - tt
      - extracted core
    * - gain error at gain 8, core configuration (``core_gain8_error``)
      - within ±0.5 %
-     - -0.053 %
+     - -0.049 %
      - ss_hot
      - extracted core; open, as the neighbours have no layout
    * - held output error, both ranges, mid-scale, at tt
@@ -400,7 +400,7 @@ parasitic on X, which is printed as missed with its worst figure.
      - extracted core
    * - output offset sigma at gain 8, 20 samples
      - 1 mV (stretch)
-     - 0.27 mV
+     - 0.28 mV
      - tt
      - extracted core
    * - phase margin, A1 / A2 in their reset loops
@@ -425,7 +425,7 @@ parasitic on X, which is printed as missed with its worst figure.
      - extracted core
    * - column difference at the gain-2 full scale, sink saturated
      - 0.6 V, 50 mV above saturation
-     - 0.624 V, 377 mV
+     - 0.625 V, 376 mV
      - ss_cold
      - extracted core
    * - pin changes at the window's limits
@@ -445,7 +445,7 @@ parasitic on X, which is printed as missed with its worst figure.
      - extracted core
    * - model against transistors, gain-8 gain
      - 0.3 %
-     - 0.071 %
+     - 0.074 %
      - ff_cold
      - model; transistor run with the core extracted
    * - 256-step ramp INL, gain 8 / gain 2
@@ -455,7 +455,7 @@ parasitic on X, which is printed as missed with its worst figure.
      - model
    * - area of the drawn core
      -
-     - 54,876 um2 (432 um by 127 um)
+     - 54,717 um2 (431 um by 127 um)
      -
      - drawn core
 
@@ -589,16 +589,20 @@ electrons.
      - where
    * - held output moved, as run
      - 2 mV
-     - 1.20 mV
-     - ss_hot
+     - 7.43 mV
+     - ss_cold
    * - for a fixed column signal (the row's figure)
      - 2 mV
-     - 1.09 mV
+     - 1.14 mV
      - tt
 
 The SUM reset's charge no longer follows VDD (its gate level and its falling
 edge are set by a bias unit and two diodes), so what remains of the shift is
-mostly the column difference moving by 0.1 % with the sink's bias.
+mostly the column difference moving by 0.1 % with the sink's bias. The
+as-run figure also carries the bench's column difference, which differs
+between its two cycles by up to 0.9 mV in the supply bench as now run
+(design notes, Column level between the supply bench's cycles); the row's
+figure removes it.
 
 Real-number model
 -----------------

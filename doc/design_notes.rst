@@ -682,7 +682,7 @@ time of one ``signoff sim`` run at tt with one job. After is from the
 clean-clone run of ``.ci/run`` with an empty HOME on 2026-12-25, with the
 redrawn divider and the stated codes 3 and 1. Its split by bench was taken
 by reading every simulator process's CPU time once a second, so a run
-shorter than a second is missed. The rest of the 55.5 CPU-minutes (about
+shorter than a second is missed. The rest of the 59.1 CPU-minutes (about
 5 minutes) is signoff itself, the unit tests, the netlists and the
 extraction.
 
@@ -700,61 +700,61 @@ extraction.
      - 129
      - 286
      - 30.6
-     - 4.1
+     - 4.0
    * - ``gain`` and ``core_gain``
      - 28
      - 110
      - 100
      - 33.2
-     - 11.3
+     - 14.2
    * - ``inl``
      - 6
      - 65
      - 263
      - 88.6
-     - 6.9
+     - 6.8
    * - ``model``
      - 5
      - 46
      - 198
      - 115
-     - 7.0
+     - 7.4
    * - ``pins``
      - 5
      - 31
      - 134
      - 39.3
-     - 3.0
+     - 2.9
    * - ``supply``
      - 5
      - 8.3 (estimate)
      - 99
      - 31.1
-     - 2.2
+     - 2.1
    * - ``func``
      - 5
      - 7.1 (estimate)
      - 85
      - 25.0
-     - 1.6
+     - 1.8
    * - ``adc_injection_levels``
      - 5
      - 4.0 (estimate)
      - 48
      - 17.9
-     - 1.3
+     - 1.5
    * - every other bench
      - 73
      - 14.3 (estimate)
      - 
      - 
-     - 13.0
+     - 13.2
 
-The clean-clone run took 8 minutes 58 seconds on 8 cores and 55.5
-CPU-minutes (``hazel_column`` 8 min 20 s, ``hazel_core`` 31 s, as
+The clean-clone run took 8 minutes 7 seconds on 8 cores and 59.1
+CPU-minutes (``hazel_column`` 7 min 21 s, ``hazel_core`` 38 s, as
 ``.ci/run`` prints them), against 64 minutes and 485 CPU-minutes before. On
-2 cores the same work comes to about 28 minutes if the runs share the cores
-evenly. In the run, ``step`` (4.6 CPU-minutes) keeps its 1 ns cap, for the
+2 cores the same work comes to about 30 minutes if the runs share the cores
+evenly. In the run, ``step`` (4.5 CPU-minutes) keeps its 1 ns cap, for the
 reason below.
 
 Step limit
@@ -985,3 +985,18 @@ with the larger Miller capacitor. The divider rows follow the redrawn divider
 (``doc/alpha.rst``). ``supply_shift_gain8`` at ff_cold moved from 0.469 mV to
 0.303 mV, within a tenth of its margin; the old divider with the new supply
 bench read 0.471 mV there, so the change comes with the divider.
+
+Column level between the supply bench's cycles
+----------------------------------------------
+
+With the faster channel benches, the supply bench's held output moved by up
+to 7.4 mV between its two judged cycles as run (ss_cold), where the landed
+bench read 1.2 mV at worst. The column difference itself differs between the
+cycles by up to 0.9 mV, also at a constant VDD (``make supply-sweep`` at
+3.0 V reads 0.6 mV), and the gain of 8 carries it to the output. A copy of the
+bench with the step capped at 5 ns read 6.1 mV at ss_cold, and at 2 ns 4.8 mV,
+so the step cap is not the whole cause, and the cause is not found yet. The
+row's figure, the shift for a fixed column signal, subtracts the column's
+move and reads 0.75 mV at ss_cold with the 10 ns cap, 0.57 mV at 5 ns and
+0.69 mV at 2 ns, against 5 mV. The as-run figure has no row and is stated in
+the datasheet as measured.

@@ -44,20 +44,20 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      - core extracted, neighbours schematic
    * - gain2_error
      - %
-     - -0.02913
-     - -0.0313
-     - -0.03781
-     - -0.03065
-     - -0.04469
+     - -0.02768
+     - -0.03273
+     - -0.03846
+     - -0.03673
+     - -0.04398
      -
      - core extracted, neighbours schematic
    * - gain8_error
      - %
-     - 0.02494
-     - -0.007073
-     - -0.05347
-     - 0.03795
-     - -0.007832
+     - 0.0297
+     - -0.00891
+     - -0.04935
+     - 0.0412
+     - -0.009645
      -
      - core extracted, neighbours schematic
    * - gain2_error_mismatch
@@ -67,7 +67,7 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      -
      -
      -
-     - -0.1142 to 0.07989 (20)
+     - -0.115 to 0.07918 (20)
      - core extracted, neighbours schematic
    * - gain8_error_mismatch
      - %
@@ -76,7 +76,7 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      -
      -
      -
-     - -0.1232 to 0.1437 (20)
+     - -0.1211 to 0.15 (20)
      - core extracted, neighbours schematic
    * - settling_gain8
      - us
@@ -179,11 +179,11 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      - leaf schematics, extracted loads
    * - model_gain8_agreement
      - %
-     - 0.06498
-     - 0.03472
-     - 0.005671
-     - 0.07105
-     - 0.03628
+     - 0.06976
+     - 0.03287
+     - 0.001545
+     - 0.07444
+     - 0.03446
      -
      - model, from block runs at the corner
    * - model_ramp_inl_gain8
@@ -206,7 +206,7 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      - model, from block runs at the corner
    * - offset_sigma_gain8
      - mV
-     - 0.2735 (sigma of 20 samples)
+     - 0.2799 (sigma of 20 samples)
      -
      -
      -
@@ -251,11 +251,11 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      - core extracted, neighbours schematic
    * - column_fullscale_gain2
      - V
-     - 0.6265
-     - 0.6242
-     - 0.6257
-     - 0.622
-     - 0.6272
+     - 0.6278
+     - 0.6251
+     - 0.6269
+     - 0.6254
+     - 0.6275
      -
      - core extracted, neighbours schematic
    * - stab_op_sum
@@ -296,11 +296,11 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      - leaf schematics, extracted loads
    * - column_sink_saturated_gain2
      - mV
-     - 584
-     - 377.1
-     - 418.3
-     - 771
-     - 808.3
+     - 582.6
+     - 376.2
+     - 417.2
+     - 767.6
+     - 807.9
      -
      - core extracted, neighbours schematic
    * - pixel_column_swing
@@ -503,10 +503,10 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      - schematic
    * - core_gain8_error
      - %
-     - 0.02494
+     - 0.0297
      -
-     - -0.05347
-     - 0.03795
+     - -0.04935
+     - 0.0412
      -
      -
      - core extracted, neighbours schematic

@@ -39,10 +39,10 @@ every corner, and both runs' verdicts.
 |---|---|---|---|---|
 | held output error, typical (function_typical) | at most 1 % of full scale | 0.12 % | tt | extracted core |
 | held output error, every corner (function_corners) | at most 1 % of full scale | 0.14 % | ss_cold | extracted core |
-| gain error, gain 2 | within ±0.5 % | -0.045 % | ff_hot | extracted core |
-| gain error, gain 8 | within ±0.5 % | -0.053 % | ss_hot | extracted core |
-| gain error over 20 mismatch samples, gain 2 / gain 8 | within ±0.5 % | -0.11 % / +0.14 % | tt | extracted core |
-| gain-8 gain error, core configuration (core_gain8_error; open while the neighbours have no layout) | within ±0.5 % | -0.053 % | ss_hot | extracted core |
+| gain error, gain 2 | within ±0.5 % | -0.044 % | ff_hot | extracted core |
+| gain error, gain 8 | within ±0.5 % | -0.049 % | ss_hot | extracted core |
+| gain error over 20 mismatch samples, gain 2 / gain 8 | within ±0.5 % | -0.12 % / +0.15 % | tt | extracted core |
+| gain-8 gain error, core configuration (core_gain8_error; open while the neighbours have no layout) | within ±0.5 % | -0.049 % | ss_hot | extracted core |
 | gain-8 settling of a 1 V step to 0.1 % | at most 1.5 us | 0.82 us | ss_hot | extracted core |
 | gain-8 INL, 17 levels, 3.0 V | at most 0.2 % of full scale | 0.027 % | ss, 105 C | extracted core |
 | input-referred noise at gain 8, 105 C (estimate) | at most 300 uV rms | 253 uV | ss_hot | schematic, extracted loads |
@@ -52,11 +52,11 @@ every corner, and both runs' verdicts.
 | phase margin: composite at gain 8 / gain 2 | at least 45 deg | 62 / 55 deg | ff_hot | schematic, extracted loads |
 | closed-loop peaking at gain 8 / gain 2 | at most 1 dB | 0.07 / 0.26 dB | ff_hot | schematic, extracted loads |
 | small-step overshoot at gain 8 / gain 2 | at most 12 % | 0.015 / 0.0098 % | ff_cold | extracted core |
-| offset sigma at gain 8, 20 samples (stretch) | at most 1 mV | 0.27 mV | tt | extracted core |
+| offset sigma at gain 8, 20 samples (stretch) | at most 1 mV | 0.28 mV | tt | extracted core |
 | gain-8 settling at 125 C (stretch) | at most 1.5 us | 0.88 us | ss_cold | extracted core |
 | 1 + alpha against 2 + code, worst of 16 codes (divider_alpha_error) | within 5 % | 3.9 % | ff_hot | extracted core |
 | divider X parasitic (the plan's budget) | at most 30 fF | 146 fF, out of reach | ff_hot | extracted core |
-| model against transistors, gain-8 gain | at most 0.3 % | 0.071 % | ff_cold | model; transistor run with the core extracted |
+| model against transistors, gain-8 gain | at most 0.3 % | 0.074 % | ff_cold | model; transistor run with the core extracted |
 | 256-step ramp INL through the model, gain 8 / gain 2 | at most 0.2 % of full scale | 0.00076 % / 0.00048 % | ss_cold | model |
 | area of the drawn core | | 54,717 um2 | | drawn core |
 
