@@ -482,7 +482,8 @@ couplings at 0.16 fF for each pair of neighbouring units of two nets and
 from a scratch ngspice deck of one 1u/0.45u switch (two fingers) with its
 gate at VDD: 2.25 kOhm at ss_cold and 4.14 kOhm at ss_hot with X at 1.1 V.
 Each attempt was measured with ``signoff sim signoff/hazel_column.toml
-alpha_ratio --corner CORNER`` on the schematic.
+alpha_ratio --corner CORNER`` on the schematic (a bench since replaced by
+``core_divider``, which reads X against the drawn plates).
 
 Attempt 1, switches for 300 MHz at ss_cold
    Switches of 0.6u, 1.2u, 2.4u and 4.8u (two fingers, four for group 8)

@@ -10,8 +10,9 @@ over each column (1.37 fF a half-unit, from a Magic extraction of a 5 by 5
 block at the array's pitch), with 2 fF a column and 1.5 fF of bus for each
 group's track.
 
-Run: ``signoff sim signoff/hazel_column.toml alpha_ratio --corner CORNER`` on
-the schematic at the five corners.
+Run: ``signoff sim signoff/hazel_column.toml alpha_ratio --corner CORNER`` (a
+schematic bench since replaced by ``core_divider``) on the schematic at the
+five corners.
 
 Result: 13.5 fF to 13.7 fF on X at code 0 and 82 fF to 91 fF at code 15,
 against the plan's 30 fF. Every group that is on brings its top plates, its
