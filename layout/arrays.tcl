@@ -258,6 +258,21 @@ proc arrays::under_track {tracks net x1 x2 row} {
     return 0
 }
 
+# a switch with X on its inner strips, risen to the X lane, and its outer
+# strips taken down to a bus under it; returns the X strips
+proc arrays::split_strips {device fingers x_lane under_y} {
+    set inner {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        if {$k % 2} {
+            arrays::strip_riser $device $k $x_lane
+            lappend inner [lindex [dict get $device strips] $k]
+        } else {
+            arrays::strip_under $device $k $under_y
+        }
+    }
+    return $inner
+}
+
 proc draw_alpha_array {} {
     # capacitor sides; alpha1 and the fixed pair are trimmed from the
     # extracted core
@@ -529,14 +544,7 @@ proc draw_alpha_array {} {
     set x_strips {}
     set x [expr {$start_x + 2.5}]
     set reset [arrays::mos MRESET sg13_hv_nmos $reset_w $reset_nf $nlength $x $nmos_y]
-    for {set k 0} {$k <= $reset_nf} {incr k} {
-        if {$k % 2} {
-            arrays::strip_riser $reset $k $x_lane
-            lappend x_strips [lindex [dict get $reset strips] $k]
-        } else {
-            arrays::strip_under $reset $k $under_y
-        }
-    }
+    lappend x_strips {*}[arrays::split_strips $reset $reset_nf $x_lane $under_y]
     dict set risers OUT2 [expr {$x - 0.6}]
     arrays::riser [dict get $reset gate_x] [dict get $reset gate_y] $gate_lane
     set p1e_x [dict get $reset gate_x]
@@ -562,14 +570,7 @@ proc draw_alpha_array {} {
         set net GROUP$group
         lassign $size select_w select_nf
         set switch [arrays::mos MSELECT$group sg13_hv_nmos $select_w $select_nf $nlength $x $nmos_y]
-        for {set k 0} {$k <= $select_nf} {incr k} {
-            if {$k % 2} {
-                arrays::strip_riser $switch $k $x_lane
-                lappend x_strips [lindex [dict get $switch strips] $k]
-            } else {
-                arrays::strip_under $switch $k $under_y
-            }
-        }
+        lappend x_strips {*}[arrays::split_strips $switch $select_nf $x_lane $under_y]
         dict set risers $net [expr {[dict get $switch gate_x] + 0.6}]
         arrays::riser [dict get $switch gate_x] [dict get $switch gate_y] $code_lane
 

@@ -202,10 +202,8 @@ proc measure::interpolate {freq y at} {
     error "frequency $at lies outside the sweep"
 }
 
-# Phase margin of a loop gain given in dB and degrees. The phase at the
-# unity-gain crossing is taken into (-360, 0], where a negative-feedback loop
-# that is stable lies, so an offset of whole turns in the data does not matter.
-proc measure::phase_margin {freq mag_db phase_deg} {
+# phase in degrees made continuous, each step taken within half a turn
+proc measure::unwrap {phase_deg} {
     set unwrapped {}
     set previous {}
     foreach p $phase_deg {
@@ -216,6 +214,14 @@ proc measure::phase_margin {freq mag_db phase_deg} {
         lappend unwrapped $p
         set previous $p
     }
+    return $unwrapped
+}
+
+# Phase margin of a loop gain given in dB and degrees. The phase at the
+# unity-gain crossing is taken into (-360, 0], where a negative-feedback loop
+# that is stable lies, so an offset of whole turns in the data does not matter.
+proc measure::phase_margin {freq mag_db phase_deg} {
+    set unwrapped [unwrap $phase_deg]
     if {[lindex $mag_db 0] <= 0} {
         error "the loop gain starts below 0 dB"
     }
@@ -246,16 +252,7 @@ proc measure::peaking_db {freq mag_db reference} {
 # Q of a closed loop read as a second-order one: its gain where the phase has
 # turned 90 degrees from the reference frequency's, over the reference gain
 proc measure::closed_q {freq mag_db phase_deg reference} {
-    set unwrapped {}
-    set previous {}
-    foreach p $phase_deg {
-        if {$previous ne ""} {
-            while {$p - $previous > 180} { set p [expr {$p - 360}] }
-            while {$p - $previous < -180} { set p [expr {$p + 360}] }
-        }
-        lappend unwrapped $p
-        set previous $p
-    }
+    set unwrapped [unwrap $phase_deg]
     set base [interpolate $freq $mag_db $reference]
     set turned [expr {[interpolate $freq $unwrapped $reference] - 90.0}]
     set above_freq {}
