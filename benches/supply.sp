@@ -69,7 +69,9 @@ alter @ipd[pwl] = pulses
 let tgain = tstart + period - 20n
 stop when time = $&tgain
 let tstop = tstart+6*period+0.5u
-tran 1n $&tstop 0 10n uic
+* the step stays at 1 ns: the as-run shift compares the column of two cycles,
+* which a 2 ns cap already moves by about 0.5 mV
+tran 1n $&tstop 0 1n uic
 let tsample0 = tstart + thigh
 meas tran colreset0 find v(col) at=$&tsample0
 let perunit = (colreset0 - v(col)[length(time)-1]) / calcurrent

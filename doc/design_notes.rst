@@ -759,9 +759,10 @@ evenly. In the run, ``step`` (4.5 CPU-minutes) keeps its 1 ns cap, for the
 reason below.
 
 Step limit
-   The channel benches (``func``, ``pins``, ``settle``, ``inl``, ``supply``)
-   and ``adc_injection_levels`` keep their 1 ns print step and cap the step
-   at 10 ns, and ``gain`` at 5 ns. Every clock, reset, transfer,
+   The channel benches (``func``, ``pins``, ``settle``, ``inl``) and
+   ``adc_injection_levels`` keep their 1 ns print step and cap the step at
+   10 ns, ``gain`` at 5 ns, and ``supply`` keeps its 1 ns cap (Column level
+   between the supply bench's cycles). Every clock, reset, transfer,
    photocurrent and supply corner is a breakpoint, where ngspice restarts
    with a short step, and between them the step follows the truncation error
    (gear, reltol 1e-4). The rows compare levels within one run, so they hold
@@ -990,14 +991,13 @@ bench read 0.471 mV there, so the change comes with the divider.
 Column level between the supply bench's cycles
 ----------------------------------------------
 
-With the faster channel benches, the supply bench's held output moved by up
-to 7.4 mV between its two judged cycles as run (ss_cold), where the landed
-bench read 1.2 mV at worst. The column difference itself differs between the
-cycles by up to 0.9 mV, also at a constant VDD (``make supply-sweep`` at
-3.0 V reads 0.6 mV), and the gain of 8 carries it to the output. A copy of the
-bench with the step capped at 5 ns read 6.1 mV at ss_cold, and at 2 ns 4.8 mV,
-so the step cap is not the whole cause, and the cause is not found yet. The
-row's figure, the shift for a fixed column signal, subtracts the column's
-move and reads 0.75 mV at ss_cold with the 10 ns cap, 0.57 mV at 5 ns and
-0.69 mV at 2 ns, against 5 mV. The as-run figure has no row and is stated in
-the datasheet as measured.
+With the step capped at 10 ns, the supply bench's held output moved by up to
+7.4 mV between its two judged cycles as run (ss_cold), where the landed bench
+read 1.2 mV at worst. The column difference itself differed between the
+cycles by up to 0.9 mV, also at a constant VDD, and the gain of 8 carried it
+to the output. The row's figure, the shift for a fixed column signal,
+subtracts the column's move and stayed at 0.57 mV to 0.75 mV at ss_cold for
+every cap tried, against 5 mV. The as-run figure read 6.1 mV with a 5 ns cap,
+4.8 mV with 2 ns and 1.03 mV with 1 ns, so the supply bench keeps the 1 ns
+cap, with the photocurrent pulses laid out before the run. It costs about
+1.5 CPU-minutes a corner.
