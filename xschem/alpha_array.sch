@@ -215,7 +215,7 @@ C {lab_pin.sym} 220 1630 0 1 {name=l135 lab=X}
 C {lab_pin.sym} 220 1600 0 1 {name=l136 lab=VSS}
 T {code switches: a group joins X when its bit is 1, and its top plates rest at VSS when it is 0} 0 1720 0 0 0.3 0.3 {}
 T {select switches scale with their group, so every group has the same RC} 0 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1850 0 0 {name=MSELECT1 l=0.45u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X comment="1.7 kOhm at ss_hot and X at 1.2 V with 100 fF, pole near 900 MHz"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1850 0 0 {name=MSELECT1 l=0.45u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X comment="5.7 kOhm at ss_hot with X at 1.2 V, pole with its 100 fF near 240 MHz"}
 C {lab_pin.sym} 20 1820 0 1 {name=l137 lab=X}
 C {lab_pin.sym} -20 1850 0 0 {name=l138 lab=A0}
 C {lab_pin.sym} 20 1880 0 1 {name=l139 lab=GROUP1}
@@ -306,7 +306,7 @@ C {ipin.sym} -300 -20 0 0 {name=p7 lab=P1E}
 C {ipin.sym} -300 10 0 0 {name=p8 lab=P1EB}
 C {iopin.sym} -300 40 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 70 0 0 {name=p10 lab=VSS}
-T {wire and plate estimates: each group top node to VSS, 1.3 fF a half unit and its track, and its coupling to X} 0 4900 0 0 0.3 0.3 {}
+T {wire and plate estimates from the extracted core: each group top node to VSS, and its coupling to X} 0 4900 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 5000 0 0 {name=CPLATE1 model=cparasitic C=17.8f spiceprefix=X comment="group plates, track and bus, extracted core"}
 C {lab_pin.sym} 0 4970 0 0 {name=lest1 lab=GROUP1}
 C {lab_pin.sym} 0 5030 0 0 {name=lest20 lab=VSS}
