@@ -390,7 +390,7 @@ parasitic on X, which is printed as missed with its worst figure.
      - schematic, extracted loads
    * - output shift, 3.0 V to 3.6 V, gain 8, fixed column signal
      - 5 mV
-     - 1.14 mV
+     - 1.12 mV
      - tt
      - extracted core
    * - supply current, 3.3 V, 27 C (VDD and the column current)
@@ -589,20 +589,16 @@ electrons.
      - where
    * - held output moved, as run
      - 2 mV
-     - 7.43 mV
-     - ss_cold
+     - 1.04 mV
+     - ss_hot
    * - for a fixed column signal (the row's figure)
      - 2 mV
-     - 1.14 mV
+     - 1.12 mV
      - tt
 
 The SUM reset's charge no longer follows VDD (its gate level and its falling
 edge are set by a bias unit and two diodes), so what remains of the shift is
-mostly the column difference moving by 0.1 % with the sink's bias. The
-as-run figure also carries the bench's column difference, which differs
-between its two cycles by up to 0.9 mV in the supply bench as now run
-(design notes, Column level between the supply bench's cycles); the row's
-figure removes it.
+mostly the column difference moving by 0.1 % with the sink's bias.
 
 Real-number model
 -----------------

@@ -683,7 +683,7 @@ time of one ``signoff sim`` run at tt with one job. After is from the
 clean-clone run of ``.ci/run`` with an empty HOME on 2026-12-25, with the
 redrawn divider and the stated codes 3 and 1. Its split by bench was taken
 by reading every simulator process's CPU time once a second, so a run
-shorter than a second is missed. The rest of the 59.1 CPU-minutes (about
+shorter than a second is missed. The rest of the 66.0 CPU-minutes (about
 5 minutes) is signoff itself, the unit tests, the netlists and the
 extraction.
 
@@ -701,37 +701,37 @@ extraction.
      - 129
      - 286
      - 30.6
-     - 4.0
+     - 4.3
    * - ``gain`` and ``core_gain``
      - 28
      - 110
      - 100
      - 33.2
-     - 14.2
+     - 14.3
    * - ``inl``
      - 6
      - 65
      - 263
      - 88.6
-     - 6.8
+     - 7.3
    * - ``model``
      - 5
      - 46
      - 198
      - 115
-     - 7.4
+     - 7.8
    * - ``pins``
      - 5
      - 31
      - 134
      - 39.3
-     - 2.9
+     - 3.2
    * - ``supply``
      - 5
      - 8.3 (estimate)
      - 99
-     - 31.1
-     - 2.1
+     - 92 (ss_cold)
+     - 7.4
    * - ``func``
      - 5
      - 7.1 (estimate)
@@ -743,20 +743,20 @@ extraction.
      - 4.0 (estimate)
      - 48
      - 17.9
-     - 1.5
+     - 1.4
    * - every other bench
      - 73
      - 14.3 (estimate)
      - 
      - 
-     - 13.2
+     - 13.5
 
-The clean-clone run took 8 minutes 7 seconds on 8 cores and 59.1
-CPU-minutes (``hazel_column`` 7 min 21 s, ``hazel_core`` 38 s, as
+The clean-clone run took 9 minutes 0 seconds on 8 cores and 66.0
+CPU-minutes (``hazel_column`` 8 min 15 s, ``hazel_core`` 37 s, as
 ``.ci/run`` prints them), against 64 minutes and 485 CPU-minutes before. On
-2 cores the same work comes to about 30 minutes if the runs share the cores
-evenly. In the run, ``step`` (4.5 CPU-minutes) keeps its 1 ns cap, for the
-reason below.
+2 cores the same work comes to about 33 minutes if the runs share the cores
+evenly. In the run, ``step`` (4.7 CPU-minutes) and ``supply`` (7.4) keep
+their 1 ns cap, for the reasons below.
 
 Step limit
    The channel benches (``func``, ``pins``, ``settle``, ``inl``) and
@@ -984,9 +984,10 @@ and 55 deg, and ``stab_op_outputs`` fell from 6.1 mV to 4.0 mV, with the new
 codes. A1's reset-loop margin in its block bench rose by about 5 deg with the
 longer nulling resistor. A2's slew fell from 13.5 V/us to 12.4 V/us at ss_hot
 with the larger Miller capacitor. The divider rows follow the redrawn divider
-(``doc/alpha.rst``). ``supply_shift_gain8`` at ff_cold moved from 0.469 mV to
-0.303 mV, within a tenth of its margin; the old divider with the new supply
-bench read 0.471 mV there, so the change comes with the divider.
+(``doc/alpha.rst``). ``supply_shift_gain8`` at ss_hot moved from 0.265 mV to
+0.799 mV, more than a tenth of its 4.7 mV margin. The landed circuit with the
+new supply bench reads 0.258 mV there, so the move comes with the divider,
+the codes and the op-amp changes; which of them causes it was not run.
 
 Column level between the supply bench's cycles
 ----------------------------------------------

@@ -107,11 +107,11 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      - leaf schematics, extracted loads
    * - supply_shift_gain8
      - mV
-     - 1.143
-     - 0.746
-     - 0.24
-     - 0.303
-     - 0.441
+     - 1.116
+     - 0.721
+     - 0.799
+     - 0.446
+     - 0.427
      -
      - core extracted, neighbours schematic
    * - supply_current

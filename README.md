@@ -46,7 +46,7 @@ every corner, and both runs' verdicts.
 | gain-8 settling of a 1 V step to 0.1 % | at most 1.5 us | 0.82 us | ss_hot | extracted core |
 | gain-8 INL, 17 levels, 3.0 V | at most 0.2 % of full scale | 0.027 % | ss, 105 C | extracted core |
 | input-referred noise at gain 8, 105 C (estimate) | at most 300 uV rms | 253 uV | ss_hot | schematic, extracted loads |
-| output shift, 3.0 V to 3.6 V, gain 8 | at most 5 mV | 1.14 mV | tt | extracted core |
+| output shift, 3.0 V to 3.6 V, gain 8 | at most 5 mV | 1.12 mV | tt | extracted core |
 | supply current at 3.3 V, 27 C | at most 150 uA | 99.8 uA | tt | extracted core |
 | phase margin: A1 reset loop / A2 reset loop | at least 45 deg | 80 / 88 deg | ff_hot | schematic, extracted loads |
 | phase margin: composite at gain 8 / gain 2 | at least 45 deg | 62 / 55 deg | ff_hot | schematic, extracted loads |
