@@ -13,9 +13,9 @@ RUN := build/signoff/hazel_column/spec
 RESULTS_RUN := signoff run --release on both configurations
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
-.PHONY: all netlist lvs-netlist core probed-loads injection-levels supply-sweep test unit demo model signoff headroom sweep plots results rules arrays opamps clean
+.PHONY: all netlist lvs-netlist core blocks probed-loads injection-levels supply-sweep test unit demo model signoff headroom sweep plots results rules arrays opamps clean
 
-all: netlist lvs-netlist core
+all: netlist lvs-netlist core blocks
 
 netlist: $(NETLISTS)
 
@@ -39,7 +39,9 @@ build/lvs/core.spice: $(addprefix build/lvs/,$(addsuffix .spice,$(CORE_LEAVES)))
 	cat $(filter build/lvs/%,$^) > $@
 	sed -e '/^\.include/d' -e '/cparasitic/d' spice/composite.spice spice/core.spice >> $@
 
-lvs-netlist: build/lvs/core.spice
+BLOCKS := pixel4t column_load biasbank clockgen cds_switch
+
+lvs-netlist: build/lvs/core.spice $(addprefix build/lvs/,$(addsuffix .spice,$(BLOCKS)))
 
 # the two capacitor arrays alone, as build/gds/gain_array.gds and alpha_array.gds
 arrays:
@@ -49,15 +51,20 @@ arrays:
 opamps:
 	CELLS="sum_reset ota_a2 ota_a1" $(MAGIC) layout/draw.tcl < /dev/null
 
-# the drawn core, build/gds/core.gds, from the kit's device generators
-LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+# the drawn core, build/gds/core.gds, and the channel's other leaf blocks,
+# build/gds/BLOCK.gds, from the kit's device generators
+CORE_SCRIPTS := $(addprefix layout/,draw.tcl paint.tcl opamps.tcl arrays.tcl core.tcl)
+BLOCK_SCRIPTS := $(addprefix layout/,pixel.tcl bias.tcl switches.tcl clocks.tcl)
+BLOCK_GDS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
-build/gds/core.gds: $(LAYOUT_SCRIPTS)
+build/gds/core.gds $(BLOCK_GDS): build/gds/%.gds: $(CORE_SCRIPTS) $(BLOCK_SCRIPTS)
 	@mkdir -p $(@D)
-	CELLS=core $(MAGIC) layout/draw.tcl < /dev/null > build/gds/core.log 2>&1 || { tail -20 build/gds/core.log; exit 1; }
+	CELLS=$* $(MAGIC) layout/draw.tcl < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { echo "no $@ written"; exit 1; }
 
 core: build/gds/core.gds
+
+blocks: $(BLOCK_GDS)
 
 # loads of the probed copy that stab and noise use, from the extracted core;
 # signoff's rebuilt check holds the committed copy equal to this one, and
@@ -99,8 +106,11 @@ signoff: netlist lvs-netlist core build/probed_loads.inc
 
 # LU.b and wide-line spacing on the drawn core, by the project's own script
 # (fails while the core's GDS is missing)
-rules: build/gds/core.gds
-	tclsh layout/kit_rules.tcl build/gds/core.gds core
+rules: build/gds/core.gds $(BLOCK_GDS)
+	@for cell in core $(BLOCKS); do \
+	  echo "== kit_rules $$cell"; \
+	  tclsh layout/kit_rules.tcl build/gds/$$cell.gds $$cell || exit 1; \
+	done
 
 # pixel and column load over the gain-2 full scale at ss_cold, where the sink
 # has the least room (the row pixel_sink_margin holds it at every corner)

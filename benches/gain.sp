@@ -20,9 +20,16 @@ ipd pd 0 pwl(0 0 1 0)
 rpin pd pinbias 1t
 vpinbias pinbias 0 2
 
+* replica of the column sink for its saturation voltage, gate and drain
+* copied from VBN and the column through ideal buffers so that it loads
+* neither; the drawn sink has no device name a probe can reach
+evbncopy vbncopy 0 xdut.vbn 0 1
+ecolcopy colcopy 0 col 0 1
+xsinkcopy colcopy vbncopy 0 0 sg13_hv_nmos w=96u l=4u ng=12
+
 .control
 save v(col) v(sample) v(vob) v(out) v(xdut.p1e) v(xdut.p2) v(half) v(xdut.xcore.sum)
-save @n.xdut.xload.xm1.nsg13_hv_nmos[vdss]
+save @n.xsinkcopy.nsg13_hv_nmos[vdss]
 let drop = vector(4)
 let drop[0] = 0.03
 let drop[1] = 0.22
@@ -100,7 +107,7 @@ while k < 5
   echo "out_end_$&k = $&outend"
   echo "out_mid_$&k = $&outmid"
   echo "out_early_$&k = $&outearly"
-  meas tran vdsat find @n.xdut.xload.xm1.nsg13_hv_nmos[vdss] at=$&ts
+  meas tran vdsat find @n.xsinkcopy.nsg13_hv_nmos[vdss] at=$&ts
   echo "sink_vdsat_$&k = $&vdsat"
   let k = k + 1
 end

@@ -1,7 +1,9 @@
 # magic leaves with status 0 on an uncaught error, so every failure exits 1
-if {[catch {source [file join [file dirname [info script]] core.tcl]} message]} {
-    puts stderr "core.tcl: $message"
-    exit 1
+foreach script {core.tcl pixel.tcl bias.tcl switches.tcl clocks.tcl} {
+    if {[catch {source [file join [file dirname [info script]] $script]} message]} {
+        puts stderr "$script: $message"
+        exit 1
+    }
 }
 if {![info exists env(CELLS)] || $env(CELLS) eq ""} {
     puts stderr "draw.tcl: CELLS names no cell"

@@ -106,6 +106,12 @@ let gap_p1e_p1_ns = gap_p1e_p1*1e9
 let gap_p1_p2_ns = gap_p1_p2*1e9
 let gap_p2_p1e_ns = gap_p2_p1e*1e9
 let gap_p2_p1_ns = gap_p2_p1*1e9
+let gaps = vector(4)
+let gaps[0] = gap_p1e_p1_ns
+let gaps[1] = gap_p1_p2_ns
+let gaps[2] = gap_p2_p1e_ns
+let gaps[3] = gap_p2_p1_ns
+let gap_min_ns = vecmin(gaps)
 foreach node p1 p1b p1e p1eb p2 p2b
   if edge_$node > edge
     let edge = edge_$node
@@ -122,7 +128,7 @@ let p2_width_us = width*1e6
 let idd_ua = -idd_avg*1e6
 let skew_p1e_ns = skew_p1e*1e9
 let skew_p2_ns = skew_p2*1e9
-print gap_p1e_p1_ns gap_p1_p2_ns gap_p2_p1e_ns gap_p2_p1_ns edge_ns p2_width_us idd_ua
+print gap_p1e_p1_ns gap_p1_p2_ns gap_p2_p1e_ns gap_p2_p1_ns gap_min_ns edge_ns p2_width_us idd_ua
 print edge_p1_ns edge_p1b_ns edge_p1e_ns edge_p1eb_ns edge_p2_ns edge_p2b_ns
 print skew_p1e_ns skew_p2_ns
 .endc

@@ -9,6 +9,20 @@ xload col vbn 0 column_load
 xpix vpix rst tx sel pd col 0 pixel4t
 xwire col 0 cparasitic C=2p
 
+* replicas of the sink and of the follower with its select device, every
+* terminal copied through ideal buffers so that they load nothing; the drawn
+* cells have no device names a probe can reach. The copied column forces the
+* replica stack to the pixel's own current, so the follower's gm, gmb and gds
+* are those of the pixel.
+evbncopy vbncopy 0 vbn 0 1
+ecolcopy colcopy 0 col 0 1
+efdcopy fdcopy 0 xpix.fd 0 1
+eselcopy selcopy 0 sel 0 1
+evpixcopy vpixcopy 0 vpix 0 1
+xsinkcopy colcopy vbncopy 0 0 sg13_hv_nmos w=96u l=4u ng=12
+xfollowercopy vpixcopy fdcopy followercopy 0 sg13_hv_nmos w=2u l=0.5u ng=1
+xselectcopy followercopy selcopy colcopy 0 sg13_hv_nmos w=2u l=0.45u ng=1
+
 * CDS input capacitors, top plates held at the 0.5 V baseline as in reset
 vvob vob 0 0.5
 xcds vob col cap_cmim w=39u l=39u m=1
@@ -51,17 +65,17 @@ iinject xpix.fd 0 pwl(0 0 28.5u 0 28.505u 5n 28.705u 5n 28.71u 0)
 .tran 1n 30.1u
 
 .control
-save v(col) v(xpix.fd) @n.xload.xm1.nsg13_hv_nmos[vdss]
-save @n.xpix.xm3.nsg13_hv_nmos[gm] @n.xpix.xm3.nsg13_hv_nmos[gmb] @n.xpix.xm3.nsg13_hv_nmos[gds]
+save v(col) v(xpix.fd) @n.xsinkcopy.nsg13_hv_nmos[vdss]
+save @n.xfollowercopy.nsg13_hv_nmos[gm] @n.xfollowercopy.nsg13_hv_nmos[gmb] @n.xfollowercopy.nsg13_hv_nmos[gds]
 run
 
 * reset level and settling after the RST edge
 meas tran colreset find v(col) at=12.9u
 meas tran fdreset find v(xpix.fd) at=12.9u
 meas tran colhigh find v(col) at=10.99u
-meas tran gm find @n.xpix.xm3.nsg13_hv_nmos[gm] at=12.9u
-meas tran gmb find @n.xpix.xm3.nsg13_hv_nmos[gmb] at=12.9u
-meas tran gds find @n.xpix.xm3.nsg13_hv_nmos[gds] at=12.9u
+meas tran gm find @n.xfollowercopy.nsg13_hv_nmos[gm] at=12.9u
+meas tran gmb find @n.xfollowercopy.nsg13_hv_nmos[gmb] at=12.9u
+meas tran gds find @n.xfollowercopy.nsg13_hv_nmos[gds] at=12.9u
 let band = 1e-3
 let settled = 11.005e-6
 let k = 0
@@ -101,7 +115,7 @@ end
 meas tran colstep1 find v(col) at=16.8u
 meas tran fdstep1 find v(xpix.fd) at=16.8u
 meas tran collow min v(col) from=13u to=25u
-let headroom = v(col) - @n.xload.xm1.nsg13_hv_nmos[vdss]
+let headroom = v(col) - @n.xsinkcopy.nsg13_hv_nmos[vdss]
 meas tran margin min headroom from=13u to=25u
 
 * reset again from the lowest level, with the bootstrap of a rising column
