@@ -13,7 +13,7 @@ RUN := build/signoff/hazel_column/spec
 RESULTS_RUN := signoff run --release on both configurations
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
-.PHONY: all netlist lvs-netlist core blocks probed-loads injection-levels supply-sweep test unit demo model signoff headroom sweep plots results rules arrays opamps clean
+.PHONY: all netlist lvs-netlist core blocks layout-plots probed-loads injection-levels supply-sweep test unit demo model signoff headroom sweep plots results rules arrays opamps clean
 
 all: netlist lvs-netlist core blocks
 
@@ -76,9 +76,13 @@ build/probed_loads.inc: build/gds/core.gds build/lvs/core.spice layout/probed_lo
 probed-loads: build/probed_loads.inc
 	cp $< benches/probed_loads.inc
 
-# the core's layout plot for the datasheet
-doc/core_layout.png: build/gds/core.gds doc/layout_png.py
-	$(PYTHON_EXE) doc/layout_png.py $< core $@
+# layout plots of the core and every block for the datasheet
+LAYOUT_PLOTS := $(addprefix doc/,$(addsuffix _layout.png,core $(BLOCKS)))
+
+doc/%_layout.png: build/gds/%.gds doc/layout_png.py
+	$(PYTHON_EXE) doc/layout_png.py $< $* $@
+
+layout-plots: $(LAYOUT_PLOTS)
 
 # measurement code
 unit:

@@ -1,5 +1,6 @@
 # Writes a PNG of a GDS cell with the kit's layer colours:
 #   $PYTHON_EXE doc/layout_png.py build/gds/core.gds core doc/core_layout.png
+# (make layout-plots writes one for the core and each block)
 import os
 import sys
 

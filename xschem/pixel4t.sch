@@ -46,7 +46,7 @@ C {lab_pin.sym} 120 100 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 260 0 0 0 {name=C2 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l17 lab=FD}
 C {lab_pin.sym} 260 30 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=1.75u l=1.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=1.55u l=1.55u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l19 lab=FD}
 C {lab_pin.sym} 400 30 0 0 {name=l20 lab=VSS}
 C {iopin.sym} -500 -200 0 0 {name=p1 lab=VPIX}

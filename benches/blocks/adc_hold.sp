@@ -10,8 +10,9 @@ vp1b p1b 0 pulse {vdd} 0 2u 1n 1n 1.6u 3.2u
 vp2 p2 0 pulse 0 {vdd} 3.621u 1n 1n 1.558u 3.2u
 vp2b p2b 0 pulse {vdd} 0 3.621u 1n 1n 1.558u 3.2u
 
-* output level 0.5, 1.5 and 2.5 V in three cycles, changed during reset
-vout out_src 0 pwl 0 0.5 5.3u 0.5 5.4u 1.5 8.5u 1.5 8.6u 2.5
+* output level 0.5, 1.5 and 2.5 V in three cycles, changed 0.8 us into the
+* hold, after the step is read and while SAMPLE is held
+vout out_src 0 pwl 0 0.5 6.0u 0.5 6.1u 1.5 9.2u 1.5 9.3u 2.5
 rout out_src out 1k
 vvob vob_src 0 0.5
 rvob vob_src vob 1k
@@ -48,10 +49,26 @@ foreach level 0p5 1p5 2p5
   let cycle = cycle + 1
 end
 
+* feedthrough from OUT to the held sample while OUT moves by 1 V
+let feedthrough = 0
+foreach start 5.9e-6 9.1e-6
+  let finish = $start + 0.6e-6
+  meas tran sample_start find v(sample) at=$start
+  meas tran sample_finish find v(sample) at=$&finish
+  meas tran out_start find v(out) at=$start
+  meas tran out_finish find v(out) at=$&finish
+  let ratio = (sample_finish - sample_start)/(out_finish - out_start)*1e3
+  if abs(ratio) > abs(feedthrough)
+    let feedthrough = ratio
+  end
+  unlet sample_start sample_finish out_start out_finish
+end
+
 let hold_step_0p5_mv = inj_0p5
 let hold_step_1p5_mv = inj_1p5
 let hold_step_2p5_mv = inj_2p5
 let hold_slope_mv_per_v = abs(inj_2p5 - inj_0p5)/(level_2p5 - level_0p5)
-print hold_step_0p5_mv hold_step_1p5_mv hold_step_2p5_mv hold_slope_mv_per_v
+let hold_feedthrough_mv_per_v = abs(feedthrough)
+print hold_step_0p5_mv hold_step_1p5_mv hold_step_2p5_mv hold_slope_mv_per_v hold_feedthrough_mv_per_v
 .endc
 .end
