@@ -1002,3 +1002,78 @@ every cap tried, against 5 mV. The as-run figure read 6.1 mV with a 5 ns cap,
 4.8 mV with 2 ns and 1.03 mV with 1 ns, so the supply bench keeps the 1 ns
 cap, with the photocurrent pulses laid out before the run. It costs about
 1.5 CPU-minutes a corner.
+
+Drawn channel blocks
+--------------------
+
+The pixel, column load, bias bank, clock generator and CDS switch cell are
+drawn with the core's Magic helpers (``layout/pixel.tcl``, ``bias.tcl``,
+``clocks.tcl`` and ``switches.tcl``). Figures in this section are from
+``signoff sim`` with every block extracted unless an entry says otherwise.
+
+Probes inside drawn cells (RV-15)
+   ``gain`` read the column sink's saturation voltage from
+   ``@n.xdut.xload.xm1.nsg13_hv_nmos[vdss]``, and ``pixel_headroom`` read it
+   and the follower's gm, gmb and gds the same way. Extraction names devices
+   X0, X1 and so on, so these vectors vanish once the cells are drawn. Both
+   benches now carry replicas: a 96u/4u sink whose gate and drain follow VBN
+   and the column through ideal buffers, and in ``pixel_headroom`` a follower
+   and select device whose gates follow FD and SEL and whose ends are held at
+   vpix and the column, so that the replica stack carries the pixel's own
+   current. The buffers load nothing. FD is labelled in the pixel's top cell,
+   and the clock generator's PH1, PH2, P1LATE and P2LATE and the switch
+   cell's P2_LATE and P2B_LATE, which ``stab``, ``noise`` and
+   ``adc_injection`` reach, are labelled in theirs. Before and after the
+   change at tt, both on the schematic neighbours of the time:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - device probe
+        - replica
+      * - sink saturation voltage at the gain-2 full scale (``gain``, cycle 4)
+        - 0.142305 V
+        - 0.142305 V
+      * - column_sink_saturated_gain2
+        - 582.6 mV
+        - 583.6 mV
+      * - column_fullscale_gain2
+        - 0.6278 V
+        - 0.6268 V
+      * - gain2_error / gain8_error
+        - -0.0277 % / +0.0297 %
+        - -0.0309 % / +0.0254 %
+      * - offset_sigma_gain8
+        - 0.280 mV
+        - 0.274 mV
+      * - pixel_sink_margin
+        - 370.85 mV
+        - 370.85 mV
+      * - follower gm / gmb / gds (``pixel_headroom``)
+        - 116.46 / 16.977 / 2.972 uS
+        - 116.46 / 16.977 / 2.972 uS
+
+   The saturation voltages agree to six digits. The gain bench's other
+   figures moved by up to 1 mV at the column and 0.005 % in gain, with the
+   replica's two extra nodes in the transient; the cause of that move was not
+   run down further.
+
+Floating diffusion of the drawn pixel
+   With the 1.75 um MIM the drawn pixel's floating diffusion came out at
+   8.03 fF at tt and 8.50 fF at ss_hot (``pixel_gain``), a conversion gain of
+   19.95 and 18.85 uV per electron against 20. The schematic had estimated
+   0.5 fF of wire, and the extraction added about 1.5 fF: the FD wire along
+   the strip, the Metal5 landing and the TopMetal1 strap beside the grounded
+   plate. C1 is now 1.55 um square (3.85 fF): 22.9, 21.7 and 24.1 uV per
+   electron at tt, ss_hot and ff_cold. The TX kick, which had set the MIM's
+   size on the schematic, is lower on the drawn pixel even with the smaller
+   MIM: 25 mV at tt, where the schematic with 1.75 um gave 40 mV, and 31 mV
+   at worst (ff_cold, ``pixel_headroom``).
+
+Generated device cells sharing a name
+   Magic names each generated device cell after a short hash of its
+   parameters. In the switch cell a two-finger 5u/0.4u PMOS and a 1u/0.4u
+   PMOS got the same name, the second was drawn into the first's
+   cell, and both came out broken in DRC and LVS. The bias bank's and the
+   switch cell's scripts rename each generated cell after its instance.

@@ -8,9 +8,10 @@ T {6.0 um pitch. Photodiode across the top 6.0 x 3.4 um, TX at its corner.
 Below it one active strip, FD | RST | VPIX | SF | SEL | COL, 2 um wide
 at SF and SEL. C1 on MIM and Metal5 over the strip.
 
-FD about 7.2 fF at tt, FD at 2.0 V (22 uV per electron):
-C1 4.9 fF, M3 1.5 fF (overlap to VPIX, Cgs bootstrapped),
-M1 and M2 junctions and overlaps 0.2 fF each, wire 0.5 fF} -500 -420 0 0 0.2 0.2 {}
+FD 7.0 fF at tt as drawn and extracted (22.9 uV per electron):
+C1 3.85 fF, M3 1.5 fF (overlap to VPIX, Cgs bootstrapped),
+M1 and M2 junctions and overlaps, and about 1.5 fF of wire,
+via stack and MIM strap} -500 -420 0 0 0.2 0.2 {}
 T {narrowest TX, least
 edge kick on FD} -260 40 0 0 0.2 0.2 {}
 T {narrowest RST, least
@@ -19,10 +20,10 @@ T {gm for the column's settling,
 gate a fifth of FD} 60 -170 0 0 0.2 0.2 {}
 T {wide select, little
 series resistance} 60 90 0 0 0.2 0.2 {}
-T {smallest square MIM that keeps
-the TX kick below 50 mV} 380 40 0 0 0.2 0.2 {}
-T {FD wire and
-via stack} 220 40 0 0 0.2 0.2 {}
+T {MIM set on the drawn FD: 21.7 uV per
+electron at ss_hot, TX kick 31 mV at ff_cold} 380 40 0 0 0.2 0.2 {}
+T {pre-layout estimate of the
+FD wire and via stack} 220 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -100 0 0 {name=M1 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -130 0 1 {name=l1 lab=VPIX}
 C {lab_pin.sym} -220 -100 0 0 {name=l2 lab=RST}
