@@ -291,10 +291,19 @@ this release.
        devices. ``gain`` and ``pixel_headroom`` read the sink's vdss and the
        follower's gm, gmb and gds that way.
      - high
-     - Not yet fixed. The change goes with the drawing of the pixel and the
-       column load: node voltages against a replica sink in the bench, and
-       inner nets probed only where labelled in the top cell.
-     - Open. Both configurations with every block drawn.
+     - ``gain`` and ``pixel_headroom`` carry replicas of the sink and of the
+       follower with its select device, driven through ideal buffers from
+       VBN, the column, FD and SEL, and read their saturation voltage and
+       small-signal figures from them; at tt the sink's saturation voltage
+       agrees with the old probe to six digits (design notes, Probes inside
+       drawn cells). Nets that benches reach inside a drawn cell are
+       labelled in its top cell: FD in the pixel, PH1, PH2, P1LATE and
+       P2LATE in the clock generator, P2_LATE and P2B_LATE in the switch
+       cell. Each new row in hazel_core uses a block bench on one drawn
+       cell.
+     - ``signoff run`` of both configurations with every block drawn, in
+       ``.ci/run`` and at the release (``doc/results.rst``): the gain rows,
+       ``core_gain8_error`` and the pixel rows print figures.
    * - RV-16
      - The formula's Q understates the real loop at gain 2 (A2's gate on X
        near the crossover, A1's second pole near the gain-2 crossing), so a

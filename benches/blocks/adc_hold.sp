@@ -1,6 +1,6 @@
 ADC gate hold step against output level, switch cell alone
 
-vdd vdd 0 pwl 0 0 1u {vdd}
+vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 vgain g8 0 {vdd}
 
@@ -26,6 +26,11 @@ xfeedback sum cfb cap_cmim w=12.86u l=12.86u m=1
 xpair1 sum sw2 cap_cmim w=12.86u l=12.86u m=1
 xpair2 sum sw2 cap_cmim w=12.86u l=12.86u m=1
 xadc sample 0 cap_cmim w=25.77u l=25.77u m=1
+
+* DC paths for the operating point, where both switches into SAMPLE and CFB
+* start open
+rsampledc sample 0 1t
+rcfbdc cfb 0 1t
 
 .option method=gear reltol=1e-4
 .tran 1n 11.9u

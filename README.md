@@ -11,7 +11,7 @@ at each gain. Every device is sg13_hv MOS, cap_cmim or rppd, on one 3.0 to
 3.6 V supply.
 
 ```
- pixel4t (bench)     hazel_column
+ pixel4t             hazel_column
  RST TX SEL --> SF --COL--+--> gain_array (C_S, SW2, C_F) --SUM--> A1 --OUT1--> A2 --+--> OUT
                           |    sum_reset (P1E) SUM<->OUT1     alpha_array X<->OUT    |
              column_load -+    cds_switch: CFB to VOB (P1) or OUT (P2), SW2 by G8,   |
@@ -72,14 +72,17 @@ wiring stay on X (145 fF at code 15), and the row is out of reach with four
 recorded attempts (design notes, Divider groups selected on X).
 
 Three planted faults are caught in CI: a bias bank mirror ratio off by one
-unit (row bias_pmos_unit) and A2's Miller capacitor drawn at a quarter of
-its size (row a2_margin_loaded), both in the leaf schematics, and the SUM
-shields moved onto the SUM track in the layout (LVS).
+unit in the drawn bank (row bias_pmos_unit), A2's Miller capacitor drawn at
+a quarter of its size in its leaf schematic (row a2_margin_loaded), and the
+SUM shields moved onto the SUM track in the core's layout (LVS).
 
-At a release, divider_x_parasitic may stand as out of reach with its
-records. core_gain8_error is met with the core extracted but counts as met on
-the schematic only while the core's neighbours have no layout, so it stays
-on the pending list. An ordinary run, as in `.ci/run`, ends SIGNOFF OPEN.
+At a release, divider_x_parasitic stands as out of reach with its records,
+because X carries every selected half-unit's top plate and its group's
+wiring, and no drawing of the top-plate divider can hold the plan's 30 fF
+at code 15 (four recorded attempts, design notes, Divider groups selected on
+X). As signoff's help says of such a row, the channel's configuration then
+ends SIGNOFF OPEN, naming the row, and exits 0; every other row of both
+configurations is met. An ordinary run, as in `.ci/run`, ends the same way.
 
 The channel has no synthesised logic. Its only digital parts are the clock
 generator's non-overlapping gates and the G8 and code inverters, which are
@@ -94,7 +97,7 @@ Two commands do the whole set-up and run on a fresh machine that has the
 tools below:
 
     make demo     # the channel at typical: held outputs of both ranges
-    make test     # unit tests, every netlist, the drawn core and its own rule check
+    make test     # unit tests, every netlist, every drawn block and the own rule check
 
 `make model` runs the real-number model's bench at tt: the block runs, the
 model's parameters, its gain-8 agreement with a transistor run and both
@@ -115,8 +118,8 @@ the run ends SIGNOFF OPEN.
 | ngspice | every bench |
 | Icarus Verilog (iverilog, vvp) | the real-number model, in the model bench |
 | xschem | leaf-cell netlists, in batch |
-| Magic | the drawn core, from the kit's device generators (`make core`) |
-| KLayout's Python module ($PYTHON_EXE) | reading the core's GDS for the project's own rule check (`make rules`) and the layout plot |
+| Magic | every drawn block, from the kit's device generators (`make core blocks`) |
+| KLayout's Python module ($PYTHON_EXE) | reading each block's GDS for the project's own rule check (`make rules`) and the layout plots (`make layout-plots`) |
 | tclsh with tcllib | measurement code and its tcltest cases; `make results` |
 | gnuplot | `make plots`, the datasheet's curves (not used by CI) |
 | IHP SG13G2 kit in $PDK_ROOT | models, symbols |
@@ -126,10 +129,10 @@ the run ends SIGNOFF OPEN.
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells, one block a schematic |
-| `layout/` | the core's Magic Tcl scripts (`core.tcl` with `arrays.tcl`, `opamps.tcl` and `paint.tcl`, run by `draw.tcl`), the own rule check and the probed copy's loads |
+| `layout/` | the Magic Tcl scripts of every drawn block, run by `draw.tcl`: the core (`core.tcl` with `arrays.tcl`, `opamps.tcl` and `paint.tcl`), the pixel and column load (`pixel.tcl`), the bias bank (`bias.tcl`), the CDS switch cell (`switches.tcl`) and the clock generator (`clocks.tcl`); the own rule check and the probed copy's loads |
 | `spice/` | composite, core and channel levels |
 | `benches/` | channel benches; `benches/blocks/` block benches |
 | `model/` | the real-number SystemVerilog model, its testbench, its bench script and its block decks |
 | `measure/` | figures from bench runs and the model's parameters (Tcl), with `tests/` |
-| `signoff/` | configurations (`hazel_column`, kind models; `hazel_core`, kind analog), the locked limits and the open items (`pending`) |
+| `signoff/` | configurations (`hazel_column`, kind models, the channel; `hazel_core`, kind analog, the six drawn cells), the locked limits and the open items (`pending`) |
 | `doc/` | datasheet, choice of alpha, results, stability sweep, design notes and design review |
