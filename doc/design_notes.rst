@@ -758,6 +758,91 @@ CPU-minutes (``hazel_column`` 8 min 15 s, ``hazel_core`` 37 s, as
 evenly. In the run, ``step`` (4.7 CPU-minutes) and ``supply`` (7.4) keep
 their 1 ns cap, for the reasons below.
 
+With every block drawn, the clean-clone run of ``.ci/run`` with an empty
+HOME on 2026-12-25 took 10 minutes 28 seconds on 8 cores and 77.5
+CPU-minutes (``hazel_column`` 9 min 28 s, ``hazel_core`` 49 s, as
+``.ci/run`` prints them). On 2 cores that is about 39 minutes if the runs
+share the cores evenly. The split by bench was read from every simulator
+process's CPU time every 3 seconds, so runs shorter than that are missed
+(shown as 0.0), and 72.2 of the 77.5 CPU-minutes were seen this way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs in CI
+     - CPU min
+   * - ``gain``
+     - 25
+     - 14.6
+   * - ``model``
+     - 5
+     - 9.2
+   * - ``supply``
+     - 5
+     - 9.0
+   * - ``inl``
+     - 6
+     - 8.3
+   * - ``step``
+     - 5
+     - 5.3
+   * - ``settle``
+     - 10
+     - 4.5
+   * - ``pins``
+     - 5
+     - 3.6
+   * - ``stab``
+     - 5
+     - 2.9
+   * - ``func``
+     - 5
+     - 1.9
+   * - ``core_divider``
+     - 5
+     - 1.9
+   * - ``core_gain`` (hazel_core)
+     - 3
+     - 1.7
+   * - ``adc_injection_levels``
+     - 5
+     - 1.5
+   * - ``pixel_headroom``
+     - 5
+     - 1.4
+   * - ``clockgen_tran``, both configurations
+     - 8
+     - 1.9
+   * - ``adc_injection``
+     - 5
+     - 0.9
+   * - ``noise``
+     - 3
+     - 0.9
+   * - ``switch_ron``
+     - 5
+     - 0.7
+   * - ``ota_a2_step``
+     - 5
+     - 0.5
+   * - ``adc_hold`` (hazel_core)
+     - 3
+     - 0.1
+   * - ``biasbank_op``, ``ota_a1_ac``, ``ota_a2_ac``, ``ota_a1_noise``, ``pixel_gain``, ``sink_current``, ``bank_out``, the planted faults' reruns
+     - 
+     - 0.0 each as sampled
+   * - simulator processes ended before they were read
+     - 
+     - 1.5
+
+The rest (about 5 minutes) is signoff itself, the unit tests, Magic, the
+netlists and the extraction. Against the run before the blocks were drawn
+(66.0 CPU-minutes), the extracted pixel, switch cell, clock generator and
+bias bank add about 11 CPU-minutes, spread over the channel benches (about
+1.5 CPU-minutes each in ``gain``, ``model`` and ``supply``, 1 in ``inl``),
+and the four new block benches of hazel_core add under one.
+
 Step limit
    The channel benches (``func``, ``pins``, ``settle``, ``inl``) and
    ``adc_injection_levels`` keep their 1 ns print step and cap the step at
@@ -1070,6 +1155,47 @@ Floating diffusion of the drawn pixel
    size on the schematic, is lower on the drawn pixel even with the smaller
    MIM: 25 mV at tt, where the schematic with 1.75 um gave 40 mV, and 31 mV
    at worst (ff_cold, ``pixel_headroom``).
+
+Wiring from OUT onto the held sample
+   The first drawing of the switch cell ran SAMPLE on a long Metal3 lane
+   beside the P2B lane, below the OUT and P2_LATE lanes, crossed by other
+   nets' risers. Its extraction put 2.20 fF from OUT and 4.30 fF and
+   4.09 fF from P2 and P2B onto SAMPLE. OUT returns to its reset level
+   after every hold, so the held sample followed it by 2.17 mV per volt
+   (``adc_hold``), a gain error near 0.2 %, and ``core_gain8_error`` read
+   -0.131 % at tt where the schematic neighbours gave +0.03 %. The ADC
+   gate and its dummies now sit at the cell's east end, SAMPLE's strips are
+   joined on Metal1 beside the devices with one Metal2 riser to the port,
+   the OUT lane stops at the gate, and grounded Metal2 shields stand
+   between SAMPLE and the nearest gate risers. The extraction gives 0.07 fF
+   from OUT and 0.29 fF and 0.30 fF from P2 and P2B, and the feedthrough is
+   0.065 to 0.078 mV per volt over tt, ss_hot and ff_cold (row
+   ``adc_hold_feedthrough``, limit 0.5 mV/V). The bench's first version
+   moved OUT 120 ns after the hold edge and read its hold step 200 ns
+   after it, so the feedthrough showed up as a level-dependent step
+   (0.83 mV/V at tt); the bench now moves OUT 0.8 us into the hold and
+   reads the feedthrough as a figure of its own.
+
+Figures that moved with the drawn blocks
+   Against the run before the blocks were drawn, some channel figures moved
+   by more than a tenth of their margin, every one still within its limit
+   (``doc/results.rst``, release run). ``offset_sigma_gain8`` rose from
+   0.28 mV to 0.59 mV (limit 1 mV). A tt run of ``gain`` with the clock
+   generator's schematic in place of its layout, every other block drawn,
+   reads 0.33 mV, and one with the switch cell's schematic in place of its
+   layout 0.59 mV, so the rise comes with the drawn clock generator. In the
+   first run VOB at the hold edge differs from sample to sample by up to
+   0.3 mV and in the second by under 0.07 mV; the mechanism was not run down
+   further. ``gain8_error`` at ff_hot moved from -0.010 % to -0.106 % (limit
+   ±0.5 %), ``supply_shift_gain8`` at tt from 1.12 mV to 2.06 mV and at
+   ff_cold from 0.45 mV to 1.95 mV (limit 5 mV), and the held output error
+   of ``function_corners`` from 0.14 % to 0.18 % of full scale (limit 1 %);
+   their causes were not run. The supply sweep at tt (``make
+   supply-sweep``, ``doc/supply_sweep.txt``) reads the fixed-signal shift
+   as -1.54 mV at 3.1 V, -0.27 mV at 3.3 V and -2.06 mV at 3.6 V, while the
+   held output as run moves by 0.65 mV at most, so the row's figure follows
+   the column difference between the bench's two judged cycles (0.05 mV to
+   0.33 mV, times the gain of 8) more than VDD.
 
 Generated device cells sharing a name
    Magic names each generated device cell after a short hash of its

@@ -271,8 +271,9 @@ this release.
        to the column.
      - low
      - The conversion gain is stated at the floating diffusion, where it is
-       21.2 uV per electron or more at every corner; the datasheet gives
-       the figure at the column beside it.
+       21.2 uV per electron or more at every corner on the schematic, and
+       21.7 or more on the drawn pixel with its 1.55 um MIM; the datasheet
+       gives the figure at the column beside it.
      - ``pixel_headroom`` at every corner (the datasheet's pixel table).
    * - RV-14
      - Stability was shown with OUT near 0.5 V only, while A2's output

@@ -128,9 +128,10 @@ parameters into ``model_params.svh`` there.
      - the sampling capacitor and the rest of A2's 1.7 pF block load
      - stated, 1 pF and 0.7 pF
 
-The op-amps, the gain array, the SUM reset and the ADC gate are simulated
-from their schematics, and the divider on the extracted core, because the
-code's ratio depends on the drawn array's parasitic on X.
+The op-amps, the gain array and the SUM reset are simulated from their
+schematics, the ADC gate with its clock generator from their extracted
+layouts, and the divider on the extracted core, because the code's ratio
+depends on the drawn array's parasitic on X.
 
 The model leaves out the column line's own settling (the column difference is
 applied as a step at the start of P2), the op-amps' offsets and mismatch, the
@@ -141,7 +142,7 @@ Model bench
 -----------
 
 For each corner the bench then runs ``benches/gain.sp`` on the channel with
-the core extracted, and feeds the model the two gain-8 cycles of that run
+every block extracted, and feeds the model the two gain-8 cycles of that run
 (their reset, signal and baseline levels at the sampling edges) with the
 stated code. ``model.gain8_agree_pct`` is the magnitude of the model's gain-8
 gain over the transistors', less one, in %, both taken from the two levels

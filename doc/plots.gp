@@ -5,17 +5,17 @@ set terminal pngcairo size 640,400 font ",10"
 set grid
 
 set output 'doc/closed_loop.png'
-set title 'Closed-loop response, column to OUT, tt (leaf schematics, extracted loads)'
+set title 'Closed-loop response, column to OUT, tt (probed core, other blocks extracted)'
 set logscale x
 set xlabel 'frequency (Hz)'
 set ylabel 'gain (dB)'
 set xrange [1e5:1e8]
 set yrange [-20:25]
-plot run.'/stab/tt/closed_g8.txt' using 1:2 with lines lw 2 title 'gain 8, code 2', \
-     run.'/stab/tt/closed_g2.txt' using 1:2 with lines lw 2 title 'gain 2, code 0'
+plot run.'/stab/tt/closed_g8.txt' using 1:2 with lines lw 2 title 'gain 8, code 3', \
+     run.'/stab/tt/closed_g2.txt' using 1:2 with lines lw 2 title 'gain 2, code 1'
 
 set output 'doc/settling.png'
-set title 'Gain-8 output step after a 0.5 V and a 2.5 V previous sample, tt (core extracted)'
+set title 'Gain-8 output step after a 0.5 V and a 2.5 V previous sample, tt (every block extracted)'
 unset logscale x
 set xlabel 'time from the start of P2 (us)'
 set ylabel 'OUT (V)'
@@ -33,7 +33,7 @@ if (!exists('STATS_records') || STATS_records < 5) {
     exit status 1
 }
 set output 'doc/supply_shift.png'
-set title 'Gain-8 held output shift from its value at VDD = 3.0 V, tt (core extracted)'
+set title 'Gain-8 held output shift from its value at VDD = 3.0 V, tt (every block extracted)'
 set xlabel 'VDD (V)'
 set ylabel 'shift (mV)'
 set xrange [2.95:3.65]

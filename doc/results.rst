@@ -3,14 +3,15 @@ Results
 
 This file is written by ``doc/results.tcl`` from the values of the
 sign-off run named below; it is not edited by hand. The last column
-says what the row's bench simulates: the channel with the drawn core
-extracted and its neighbours (pixel, load, bias bank, clock generator,
-CDS switches) from their schematics, the probed copy of the core built
-from the leaf schematics with the extracted core's loads, or schematics
-alone. The model rows come from the real-number model, whose
-parameters come from block runs at the same corner (doc/model.rst).
+says what the row's bench simulates: the channel with every drawn
+block extracted (core, pixel, column load, bias bank, clock generator,
+CDS switch cell), the probed copy of the core built from the leaf
+schematics with the extracted core's loads beside the other blocks
+extracted, a block bench with its drawn blocks extracted, or schematics
+alone. The model rows come from the real-number model, whose parameters
+come from block runs at the same corner (doc/model.rst).
 
-Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurations, 2026-12-25.
+Run: signoff run --release on both configurations, in a clean clone after .ci/run passed, 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -26,40 +27,40 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      - netlist
    * - function_typical
      - % of full scale
-     - 0.1162
+     - 0.1804
      -
      -
      -
      -
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - function_corners
      - % of full scale
-     - 0.1162
-     - 0.1414
-     - 0.1359
-     - 0.1389
-     - 0.1184
+     - 0.1804
+     - 0.1704
+     - 0.1202
+     - 0.05615
+     - 0.1764
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - gain2_error
      - %
-     - -0.02768
-     - -0.03273
-     - -0.03846
-     - -0.03673
-     - -0.04398
+     - -0.02389
+     - -0.01892
+     - -0.0265
+     - -0.05753
+     - -0.01425
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - gain8_error
      - %
-     - 0.0297
-     - -0.00891
-     - -0.04935
-     - 0.0412
-     - -0.009645
+     - 0.0526
+     - 0.04365
+     - 0.03709
+     - -0.03654
+     - -0.1056
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - gain2_error_mismatch
      - %
      -
@@ -67,8 +68,8 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      -
      -
      -
-     - -0.115 to 0.07918 (20)
-     - core extracted, neighbours schematic
+     - -0.1227 to 0.04669 (20)
+     - every block extracted
    * - gain8_error_mismatch
      - %
      -
@@ -76,269 +77,269 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      -
      -
      -
-     - -0.1211 to 0.15 (20)
-     - core extracted, neighbours schematic
+     - -0.1688 to 0.1412 (20)
+     - every block extracted
    * - settling_gain8
      - us
-     - 0.6138
-     - 0.5691
-     - 0.815
-     - 0.472
-     - 0.6834
+     - 0.59
+     - 0.5468
+     - 0.7866
+     - 0.449
+     - 0.6462
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - inl_gain8
      - % of full scale
-     - 0.00838 (temp=-40 vdd=3.0), 0.009341 (temp=105 vdd=3.0)
-     - 0.007846 (temp=-40 vdd=3.0), 0.02693 (temp=105 vdd=3.0)
+     - 0.01279 (temp=-40 vdd=3.0), 0.01096 (temp=105 vdd=3.0)
+     - 0.01186 (temp=-40 vdd=3.0), 0.01373 (temp=105 vdd=3.0)
      -
-     - 0.008738 (temp=-40 vdd=3.0), 0.008106 (temp=105 vdd=3.0)
+     - 0.01127 (temp=-40 vdd=3.0), 0.006536 (temp=105 vdd=3.0)
      -
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - noise_gain8
      - uV rms
-     - 240.3 (temp=105)
+     - 239.7 (temp=105)
      -
-     - 252.8 (temp=105)
+     - 252.4 (temp=105)
      -
-     - 237.6 (temp=105)
+     - 237 (temp=105)
      -
-     - leaf schematics, extracted loads
+     - probed core from leaf schematics with extracted loads, other blocks extracted
    * - supply_shift_gain8
      - mV
-     - 1.116
-     - 0.721
-     - 0.799
-     - 0.446
-     - 0.427
+     - 2.061
+     - 0.6058
+     - 0.749
+     - 1.946
+     - 0.539
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - supply_current
      - uA
-     - 99.83
+     - 100.2
      -
      -
      -
      -
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - a1_phase_margin
      - deg
-     - 85.23
-     - 90.74
-     - 84.46
-     - 84.99
-     - 80.34
+     - 85.22
+     - 90.72
+     - 84.45
+     - 84.98
+     - 80.32
      -
-     - leaf schematics, extracted loads
+     - probed core from leaf schematics with extracted loads, other blocks extracted
    * - a2_phase_margin
      - deg
-     - 94.94
-     - 102.4
-     - 93.63
-     - 94.83
-     - 87.98
+     - 94.73
+     - 102.1
+     - 93.45
+     - 94.59
+     - 87.77
      -
-     - leaf schematics, extracted loads
+     - probed core from leaf schematics with extracted loads, other blocks extracted
    * - gain8_phase_margin
      - deg
-     - 65.81
-     - 70.25
-     - 65.74
-     - 65.37
-     - 62.25
+     - 65.73
+     - 70.16
+     - 65.66
+     - 65.3
+     - 62.16
      -
-     - leaf schematics, extracted loads
+     - probed core from leaf schematics with extracted loads, other blocks extracted
    * - gain2_phase_margin
      - deg
-     - 60.97
-     - 67.25
-     - 60.88
-     - 60.2
-     - 55.48
+     - 60.82
+     - 67.1
+     - 60.76
+     - 60.04
+     - 55.33
      -
-     - leaf schematics, extracted loads
+     - probed core from leaf schematics with extracted loads, other blocks extracted
    * - gain8_peaking
      - dB
      - 0
      - 0
      - 0
-     - 0.009446
-     - 0.07013
+     - 0.009883
+     - 0.07077
      -
-     - leaf schematics, extracted loads
+     - probed core from leaf schematics with extracted loads, other blocks extracted
    * - gain2_peaking
      - dB
-     - 0.03146
+     - 0.03187
      - 0
-     - 0.02728
-     - 0.05816
-     - 0.2576
+     - 0.02776
+     - 0.05864
+     - 0.2593
      -
-     - leaf schematics, extracted loads
+     - probed core from leaf schematics with extracted loads, other blocks extracted
    * - model_gain8_agreement
      - %
-     - 0.06976
-     - 0.03287
-     - 0.001545
-     - 0.07444
-     - 0.03446
+     - 0.08963
+     - 0.0809
+     - 0.07879
+     - 0.002963
+     - 0.03214
      -
      - model, from block runs at the corner
    * - model_ramp_inl_gain8
      - % of full scale
-     - 0.0005261
-     - 0.0007598
-     - 0.0003167
-     - 0.0006102
-     - 0.0001322
+     - 0.0006519
+     - 0.001234
+     - 0.0005626
+     - 0.0007764
+     - 0.0001268
      -
      - model, from block runs at the corner
    * - model_ramp_inl_gain2
      - % of full scale
-     - 0.0003398
-     - 0.0004766
-     - 0.000219
-     - 0.0003898
-     - 0.0001151
+     - 0.0004154
+     - 0.0007612
+     - 0.0003667
+     - 0.0004895
+     - 0.0001117
      -
      - model, from block runs at the corner
    * - offset_sigma_gain8
      - mV
-     - 0.2799 (sigma of 20 samples)
+     - 0.5936 (sigma of 20 samples)
      -
      -
      -
      -
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - settling_gain8_125c
      - us
-     - 0.7995 (temp=125)
-     - 0.875 (temp=125)
-     - 0.875 (temp=125)
-     - 0.7284 (temp=125)
-     - 0.7284 (temp=125)
+     - 0.766 (temp=125)
+     - 0.841 (temp=125)
+     - 0.841 (temp=125)
+     - 0.6914 (temp=125)
+     - 0.6914 (temp=125)
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - step_overshoot_gain8
      - %
-     - 0.004394
-     - 0.007693
+     - 0.009891
+     - 0.007697
      - 0
-     - 0.01529
+     - 0.01638
      - 0
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - step_overshoot_gain2
      - %
-     - 0.00656
+     - 0.01312
      - 0.006571
-     - 0.003272
-     - 0.009804
-     - 0.003249
+     - 0
+     - 0.009803
+     - 0
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - pin_change_window
      - % of full scale
-     - 0.1162
-     - 0.1404
-     - 0.1364
-     - 0.1389
-     - 0.1184
+     - 0.1804
+     - 0.1715
+     - 0.1207
+     - 0.05683
+     - 0.1764
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - column_fullscale_gain2
      - V
-     - 0.6278
-     - 0.6251
-     - 0.6269
-     - 0.6254
-     - 0.6275
+     - 0.6221
+     - 0.6191
+     - 0.6207
+     - 0.6227
+     - 0.6234
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - stab_op_sum
      - mV
-     - 0.01116
-     - 0.008532
-     - 0.008414
-     - 0.01602
-     - 0.0003603
+     - 0.008862
+     - 0.006532
+     - 0.006614
+     - 0.01282
+     - 0.00386
      -
-     - leaf schematics, extracted loads
+     - probed core from leaf schematics with extracted loads, other blocks extracted
    * - stab_op_outputs
      - mV
-     - 3.318
-     - 3.679
-     - 2.871
-     - 4.685
-     - 3.962
+     - 3.317
+     - 3.451
+     - 2.919
+     - 4.38
+     - 4.027
      -
-     - leaf schematics, extracted loads
+     - probed core from leaf schematics with extracted loads, other blocks extracted
    * - stab_op_divider
      - mV
-     - 1.44
-     - 0.6776
-     - 0.02419
-     - 3.711
-     - 2.828
+     - 0.4992
+     - 0.03193
+     - 0.5759
+     - 2.383
+     - 1.752
      -
-     - leaf schematics, extracted loads
+     - probed core from leaf schematics with extracted loads, other blocks extracted
    * - noise_op_sum
      - mV
-     - 0.008944 (temp=105)
+     - 0.006344 (temp=105)
      -
-     - 0.008414 (temp=105)
+     - 0.006614 (temp=105)
      -
-     - 0.0003603 (temp=105)
+     - 0.00386 (temp=105)
      -
-     - leaf schematics, extracted loads
+     - probed core from leaf schematics with extracted loads, other blocks extracted
    * - column_sink_saturated_gain2
      - mV
-     - 582.6
-     - 376.2
-     - 417.2
-     - 767.6
-     - 807.9
+     - 535.9
+     - 333.6
+     - 376
+     - 713.3
+     - 755.8
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - pixel_column_swing
      - V
-     - 0.8547
-     - 0.8437
-     - 0.8315
-     - 0.8761
-     - 0.8617
+     - 0.8412
+     - 0.8319
+     - 0.8197
+     - 0.8591
+     - 0.8473
      -
-     - schematic
+     - block bench, drawn blocks extracted
    * - pixel_sink_margin
      - mV
-     - 370.9
-     - 169.1
-     - 231.7
-     - 528.4
-     - 592.6
+     - 331.3
+     - 131.6
+     - 195.3
+     - 487.7
+     - 550
      -
-     - schematic
+     - block bench, drawn blocks extracted
    * - pixel_tx_kick
      - mV
-     - 40.14
-     - 36.54
-     - 33.19
-     - 46.3
-     - 43.26
+     - 24.9
+     - 24.67
+     - 18.63
+     - 30.69
+     - 24.13
      -
-     - schematic
+     - block bench, drawn blocks extracted
    * - pixel_conversion_gain
      - uV per electron
-     - 22.69
-     - 21.19
-     - 21.15
-     - 24.46
-     - 24.41
+     - 22.87
+     - 21.76
+     - 21.71
+     - 24.13
+     - 24.08
      -
-     - schematic
+     - block bench, drawn blocks extracted
    * - bias_pmos_unit
      - uA
      - 1.001
@@ -347,7 +348,7 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      - 1.001
      - 1.002
      -
-     - schematic
+     - block bench, drawn blocks extracted
    * - a1_dc_gain
      - dB
      - 82.17
@@ -395,31 +396,31 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      - schematic
    * - clock_gap_p1e_p1
      - ns
-     - 9.4
-     - 11.43
-     - 12.28
-     - 7.12
-     - 7.68
+     - 11.39
+     - 13.68
+     - 15.07
+     - 8.54
+     - 9.47
      -
-     - schematic
+     - block bench, drawn blocks extracted
    * - clock_gap_p1_p2
      - ns
-     - 10.06
-     - 12.24
-     - 13.29
-     - 7.55
-     - 8.239
+     - 13.73
+     - 16.4
+     - 18.59
+     - 10.1
+     - 11.55
      -
-     - schematic
+     - block bench, drawn blocks extracted
    * - clock_gap_p2_p1e
      - ns
-     - 10.12
-     - 12.3
-     - 13.37
-     - 7.6
-     - 8.3
+     - 13.58
+     - 16.22
+     - 18.36
+     - 10.02
+     - 11.43
      -
-     - schematic
+     - block bench, drawn blocks extracted
    * - reset_switch_resistance
      - Ohm
      - 1446
@@ -446,7 +447,7 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      - 145.5
      - 146
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - divider_alpha_error
      - %
      - 2.211
@@ -455,25 +456,25 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      - 3.771
      - 3.888
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - select_switch_pole
      - 
-     - 19.91
+     - 19.92
      - 15.87
      - 12.98
-     - 27.9
-     - 23.66
+     - 27.91
+     - 23.67
      -
      - schematic
    * - adc_injection_slope
      - mV/V
-     - 0.0447
-     - 0.0393
-     - 0.0209
-     - 0.0667
-     - 0.04465
+     - 0.0658
+     - 0.05845
+     - 0.0339
+     - 0.1087
+     - 0.06875
      -
-     - schematic
+     - block bench, drawn blocks extracted
    * - divider_ratio_gain8
      - 
      - 5.091
@@ -482,7 +483,7 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      - 5.16
      - 5.163
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - divider_ratio_gain2
      - 
      - 3.06
@@ -491,32 +492,87 @@ Run: .ci/run on a clean clone with an empty HOME, signoff run on both configurat
      - 3.113
      - 3.117
      -
-     - core extracted, neighbours schematic
+     - every block extracted
    * - adc_injection_slope_levels
      - mV/V
-     - 0.04473
-     - 0.04118
-     - 0.02117
-     - 0.07171
-     - 0.04297
+     - 0.06786
+     - 0.06246
+     - 0.03546
+     - 0.1068
+     - 0.06585
      -
-     - schematic
+     - block bench, drawn blocks extracted
    * - core_gain8_error
      - %
-     - 0.0297
+     - 0.0526
      -
-     - -0.04935
-     - 0.0412
+     - 0.03709
+     - -0.03654
      -
      -
-     - core extracted, neighbours schematic
+     - every block extracted
+   * - pixel_fd_conversion_gain
+     - uV per electron
+     - 22.87
+     -
+     - 21.72
+     - 24.14
+     -
+     -
+     - block bench, drawn blocks extracted
+   * - sink_current_error
+     - %
+     - 2.818
+     -
+     - 2.348
+     - 3.436
+     -
+     -
+     - block bench, drawn blocks extracted
+   * - bank_pmos_unit
+     - uA
+     - 1.001
+     -
+     - 1.001
+     - 1.001
+     -
+     -
+     - block bench, drawn blocks extracted
+   * - clockgen_gap
+     - ns
+     - 11.39
+     -
+     - 15.07
+     - 8.54
+     -
+     -
+     - block bench, drawn blocks extracted
+   * - adc_hold_slope
+     - mV/V
+     - 0.06655
+     -
+     - 0.0353
+     - 0.1093
+     -
+     -
+     - block bench, drawn blocks extracted
+   * - adc_hold_feedthrough
+     - mV/V
+     - 0.0698
+     -
+     - 0.0646
+     - 0.0775
+     -
+     -
+     - block bench, drawn blocks extracted
 
 Verdicts
 --------
 
-A run with the release bars allows nothing to stand open, so a row on
-the pending list fails it. The same row leaves an ordinary run at
-SIGNOFF OPEN.
+A run with the release bars allows nothing to stand open but a row that
+carries out_of_reach with its records. Such a row leaves the run at
+SIGNOFF OPEN with exit status 0, as signoff's help says, and is named
+below as not passed.
 
 .. list-table::
    :header-rows: 1
@@ -527,12 +583,12 @@ SIGNOFF OPEN.
      - items not passed
      - other figures
    * - hazel_column
-     - no
+     - yes
      - SIGNOFF OPEN
      - spec: divider_x_parasitic (fail)
      - none
    * - hazel_core
-     - no
-     - SIGNOFF OPEN
-     - spec: core_gain8_error (fail)
-     - core.area_um2 = 54717.5, core.wiring_fF = 724.057
+     - yes
+     - SIGNOFF PASS
+     - none
+     - column_load.area_um2 = 527.385, pixel4t.area_um2 = 36, cds_switch.area_um2 = 652.541, biasbank.area_um2 = 2672.36, clockgen.area_um2 = 2399, core.area_um2 = 54717.5, column_load.wiring_fF = 58.5981, pixel4t.wiring_fF = 3.38883, cds_switch.wiring_fF = 92.6196, biasbank.wiring_fF = 165.208, clockgen.wiring_fF = 230.408, core.wiring_fF = 724.057

@@ -13,8 +13,8 @@ if {$paths eq "" || $run eq "" || $configs eq ""} {
 }
 
 # what each row's bench simulates, from its deck: the channel or core level
-# (the drawn core extracted), the probed copy (leaf schematics with the
-# extracted core's loads) or block schematics
+# (every drawn block extracted) or the probed copy (leaf schematics with the
+# extracted core's loads); a block bench takes the run's own netlist column
 set text ""
 foreach file $configs {
     set channel [open $file r]
@@ -43,11 +43,9 @@ foreach {block} [regexp -all -inline {\[\[bench\]\][^\[]*} $text] {
     set deck_text [read $deck_channel]
     close $deck_channel
     if {[string match *probed.inc* $deck_text]} {
-        dict set bench_source $name "leaf schematics, extracted loads"
+        dict set bench_source $name "probed core from leaf schematics with extracted loads, other blocks extracted"
     } elseif {[string match *spice/channel.spice* $deck_text] || [string match *spice/core.spice* $deck_text]} {
-        dict set bench_source $name "core extracted, neighbours schematic"
-    } else {
-        dict set bench_source $name "schematic"
+        dict set bench_source $name "every block extracted"
     }
 }
 set row_source [dict create]
@@ -106,12 +104,13 @@ puts "======="
 puts ""
 puts "This file is written by ``doc/results.tcl`` from the values of the"
 puts "sign-off run named below; it is not edited by hand. The last column"
-puts "says what the row's bench simulates: the channel with the drawn core"
-puts "extracted and its neighbours (pixel, load, bias bank, clock generator,"
-puts "CDS switches) from their schematics, the probed copy of the core built"
-puts "from the leaf schematics with the extracted core's loads, or schematics"
-puts "alone. The model rows come from the real-number model, whose"
-puts "parameters come from block runs at the same corner (doc/model.rst)."
+puts "says what the row's bench simulates: the channel with every drawn"
+puts "block extracted (core, pixel, column load, bias bank, clock generator,"
+puts "CDS switch cell), the probed copy of the core built from the leaf"
+puts "schematics with the extracted core's loads beside the other blocks"
+puts "extracted, a block bench with its drawn blocks extracted, or schematics"
+puts "alone. The model rows come from the real-number model, whose parameters"
+puts "come from block runs at the same corner (doc/model.rst)."
 puts ""
 puts "Run: $run."
 puts ""
@@ -143,6 +142,8 @@ foreach row $rows {
     }
     if {[dict exists $row_source $row]} {
         puts "     - [dict get $row_source $row]"
+    } elseif {$sources($row) in {layout configured}} {
+        puts "     - block bench, drawn blocks extracted"
     } else {
         puts "     - $sources($row)"
     }
@@ -155,9 +156,10 @@ if {[llength $reports] > 0} {
     puts "Verdicts"
     puts "--------"
     puts ""
-    puts "A run with the release bars allows nothing to stand open, so a row on"
-    puts "the pending list fails it. The same row leaves an ordinary run at"
-    puts "SIGNOFF OPEN."
+    puts "A run with the release bars allows nothing to stand open but a row that"
+    puts "carries out_of_reach with its records. Such a row leaves the run at"
+    puts "SIGNOFF OPEN with exit status 0, as signoff's help says, and is named"
+    puts "below as not passed."
     puts ""
     puts ".. list-table::"
     puts "   :header-rows: 1"

@@ -37,7 +37,7 @@ foreach level [split $levels ,] {
     lappend dates [clock format [file mtime $log] -format %Y-%m-%d]
 }
 
-puts "# written by doc/supply_sweep.tcl from `make supply-sweep`, run [lindex [lsort $dates] end]: supply bench at tt through signoff sim, channel with the core extracted, VDD stepped from 3.0 V to each level"
+puts "# written by doc/supply_sweep.tcl from `make supply-sweep`, run [lindex [lsort $dates] end]: supply bench at tt through signoff sim, channel with every block extracted, VDD stepped from 3.0 V to each level"
 puts "# the bench prints seven significant digits of each measure, which leaves each shift uncertain by up to 0.02 mV"
 puts "# vdd_v shift_fixed_signal_mv held_moved_mv column_moved_mv"
 puts [join $rows \n]

@@ -22,43 +22,50 @@ at each gain. Every device is sg13_hv MOS, cap_cmim or rppd, on one 3.0 to
 ## Results
 
 Worst figure over the corners (tt; ss and ff at -40 C and 105 C with the
-supply at its own end) of the last whole runs of both configurations,
-`signoff run signoff/hazel_column.toml` and `signoff run
-signoff/hazel_core.toml` in `.ci/run` on a clean clone of 2026-12-25. The core (A1, A2, the SUM
-reset and both capacitor arrays) is drawn: 431 um by 127 um, 54,717 um2,
-clean in DRC and LVS. The source column says what each figure was simulated
-on: the channel with the core extracted and its neighbours (pixel, load, bias
-bank, clock generator, CDS switches) from their schematics ("extracted
-core"); the probed copy of the core built from the leaf schematics with the
-extracted core's loads on SUM, OUT1, X and OUT ("schematic, extracted
-loads"); schematics alone; or the real-number model, parameterised from
-block runs at the same corner ("model"). `doc/results.rst` has every row at
-every corner, and both runs' verdicts.
+supply at its own end) of `signoff run --release` on both configurations,
+`signoff/hazel_column.toml` and `signoff/hazel_core.toml`, in a clean clone
+after `.ci/run` passed there, on 2026-12-25. Every leaf block of the channel
+is drawn and clean in DRC and LVS: the core (A1, A2, the SUM reset and both
+capacitor arrays, 54,717 um2), the pixel (6 um by 6 um), the column load,
+the bias bank, the clock generator and the CDS switch cell, 61,004 um2 in
+all. The source column says what each figure was simulated on: the channel
+with every block extracted and only the wiring between blocks estimated
+("every block extracted"); the probed copy of the core that stab and noise
+use, built from the leaf schematics with the extracted core's loads on SUM,
+OUT1, X and OUT, whose neighbours (pixel, column load, bias bank, clock
+generator, CDS switch cell) are now extracted too ("probed core, other
+blocks extracted"); block benches on drawn blocks; or the real-number
+model, parameterised from block runs at the same corner ("model").
+`doc/results.rst` has every row at every corner, and both runs' verdicts:
+SIGNOFF OPEN for hazel_column, whose one unmet row is out of reach (below),
+and SIGNOFF PASS for hazel_core.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| held output error, typical (function_typical) | at most 1 % of full scale | 0.12 % | tt | extracted core |
-| held output error, every corner (function_corners) | at most 1 % of full scale | 0.14 % | ss_cold | extracted core |
-| gain error, gain 2 | within ±0.5 % | -0.044 % | ff_hot | extracted core |
-| gain error, gain 8 | within ±0.5 % | -0.049 % | ss_hot | extracted core |
-| gain error over 20 mismatch samples, gain 2 / gain 8 | within ±0.5 % | -0.12 % / +0.15 % | tt | extracted core |
-| gain-8 gain error, core configuration (core_gain8_error; open while the neighbours have no layout) | within ±0.5 % | -0.049 % | ss_hot | extracted core |
-| gain-8 settling of a 1 V step to 0.1 % | at most 1.5 us | 0.82 us | ss_hot | extracted core |
-| gain-8 INL, 17 levels, 3.0 V | at most 0.2 % of full scale | 0.027 % | ss, 105 C | extracted core |
-| input-referred noise at gain 8, 105 C (estimate) | at most 300 uV rms | 253 uV | ss_hot | schematic, extracted loads |
-| output shift, 3.0 V to 3.6 V, gain 8 | at most 5 mV | 1.12 mV | tt | extracted core |
-| supply current at 3.3 V, 27 C | at most 150 uA | 99.8 uA | tt | extracted core |
-| phase margin: A1 reset loop / A2 reset loop | at least 45 deg | 80 / 88 deg | ff_hot | schematic, extracted loads |
-| phase margin: composite at gain 8 / gain 2 | at least 45 deg | 62 / 55 deg | ff_hot | schematic, extracted loads |
-| closed-loop peaking at gain 8 / gain 2 | at most 1 dB | 0.07 / 0.26 dB | ff_hot | schematic, extracted loads |
-| small-step overshoot at gain 8 / gain 2 | at most 12 % | 0.015 / 0.0098 % | ff_cold | extracted core |
-| offset sigma at gain 8, 20 samples (stretch) | at most 1 mV | 0.28 mV | tt | extracted core |
-| gain-8 settling at 125 C (stretch) | at most 1.5 us | 0.88 us | ss_cold | extracted core |
-| 1 + alpha against 2 + code, worst of 16 codes (divider_alpha_error) | within 5 % | 3.9 % | ff_hot | extracted core |
-| divider X parasitic (the plan's budget) | at most 30 fF | 146 fF, out of reach | ff_hot | extracted core |
-| model against transistors, gain-8 gain | at most 0.3 % | 0.074 % | ff_cold | model; transistor run with the core extracted |
-| 256-step ramp INL through the model, gain 8 / gain 2 | at most 0.2 % of full scale | 0.00076 % / 0.00048 % | ss_cold | model |
-| area of the drawn core | | 54,717 um2 | | drawn core |
+| held output error, typical (function_typical) | at most 1 % of full scale | 0.18 % | tt | every block extracted |
+| held output error, every corner (function_corners) | at most 1 % of full scale | 0.18 % | tt | every block extracted |
+| gain error, gain 2 | within ±0.5 % | -0.058 % | ff_cold | every block extracted |
+| gain error, gain 8 | within ±0.5 % | -0.106 % | ff_hot | every block extracted |
+| gain error over 20 mismatch samples, gain 2 / gain 8 | within ±0.5 % | -0.12 % / -0.17 % | tt | every block extracted |
+| gain-8 gain error, core configuration (core_gain8_error) | within ±0.5 % | +0.053 % | tt | every block extracted |
+| gain-8 settling of a 1 V step to 0.1 % | at most 1.5 us | 0.79 us | ss_hot | every block extracted |
+| gain-8 INL, 17 levels, 3.0 V | at most 0.2 % of full scale | 0.014 % | ss, 105 C | every block extracted |
+| input-referred noise at gain 8, 105 C (estimate) | at most 300 uV rms | 252 uV | ss_hot | probed core, other blocks extracted |
+| output shift, 3.0 V to 3.6 V, gain 8 | at most 5 mV | 2.06 mV | tt | every block extracted |
+| supply current at 3.3 V, 27 C | at most 150 uA | 100.2 uA | tt | every block extracted |
+| phase margin: A1 reset loop / A2 reset loop | at least 45 deg | 80 / 88 deg | ff_hot | probed core, other blocks extracted |
+| phase margin: composite at gain 8 / gain 2 | at least 45 deg | 62 / 55 deg | ff_hot | probed core, other blocks extracted |
+| closed-loop peaking at gain 8 / gain 2 | at most 1 dB | 0.07 / 0.26 dB | ff_hot | probed core, other blocks extracted |
+| small-step overshoot at gain 8 / gain 2 | at most 12 % | 0.016 / 0.013 % | ff_cold / tt | every block extracted |
+| offset sigma at gain 8, 20 samples (stretch) | at most 1 mV | 0.59 mV | tt | every block extracted |
+| gain-8 settling at 125 C (stretch) | at most 1.5 us | 0.84 us | ss_cold | every block extracted |
+| 1 + alpha against 2 + code, worst of 16 codes (divider_alpha_error) | within 5 % | 3.9 % | ff_hot | every block extracted |
+| divider X parasitic (the plan's budget) | at most 30 fF | 146 fF, out of reach | ff_hot | every block extracted |
+| model against transistors, gain-8 gain | at most 0.3 % | 0.090 % | tt | model; transistor run with every block extracted |
+| 256-step ramp INL through the model, gain 8 / gain 2 | at most 0.2 % of full scale | 0.0012 % / 0.00076 % | ss_cold | model |
+| drawn pixel's conversion gain at FD (hazel_core) | at least 20 uV per electron | 21.7 | ss_hot | drawn pixel |
+| drawn clock generator's least non-overlap (hazel_core) | at least 5 ns | 8.5 ns | ff_cold | drawn clock generator |
+| area of the six drawn cells | | 61,004 um2 | | drawn cells |
 
 Every figure but the model's is from a transistor simulation. The 20-sample rows use the
 kit's mismatch models with fixed seeds. Noise is an estimate from .noise in
@@ -83,6 +90,11 @@ at code 15 (four recorded attempts, design notes, Divider groups selected on
 X). As signoff's help says of such a row, the channel's configuration then
 ends SIGNOFF OPEN, naming the row, and exits 0; every other row of both
 configurations is met. An ordinary run, as in `.ci/run`, ends the same way.
+Beside that row, `signoff/pending` holds only two finds in the kit's files
+(kit_deck_lub and kit_deck_wide_spacing): the kit's DRC deck misses two
+kinds of LU.b and wide-line spacing violations, so `layout/kit_rules.tcl`
+measures both rules on every drawn cell (`make rules`, which prints each
+cell's worst LU.b distance).
 
 The channel has no synthesised logic. Its only digital parts are the clock
 generator's non-overlapping gates and the G8 and code inverters, which are
