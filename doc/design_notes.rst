@@ -1201,5 +1201,8 @@ Generated device cells sharing a name
    Magic names each generated device cell after a short hash of its
    parameters. In the switch cell a two-finger 5u/0.4u PMOS and a 1u/0.4u
    PMOS got the same name, the second was drawn into the first's
-   cell, and both came out broken in DRC and LVS. The bias bank's and the
-   switch cell's scripts rename each generated cell after its instance.
+   cell, and both came out broken in DRC and LVS. Every script now places
+   kit devices through ``paint::generate``, which renames each generated
+   cell after its instance and the cell being drawn; the flattened layers
+   of all six cells are unchanged by it (XOR of the GDS before and after),
+   and only the cell names differ.

@@ -16,7 +16,7 @@ proc arrays::unit {name side xc yc} {
     set half [expr {$side / 2.0 + 0.6}]
     box values [um [expr {$xc - $half}]]um [um [expr {$yc - $half}]]um \
         [um [expr {$xc - $half}]]um [um [expr {$yc - $half}]]um
-    magic::gencell sg13g2::cap_cmim $name w $side l $side
+    paint::generate cap_cmim $name w $side l $side
 }
 
 # every group's centroid must sit on the array centre
@@ -193,7 +193,7 @@ proc draw_gain_array {} {
 proc arrays::mos {name type width fingers length x y} {
     set finger [expr {$width / $fingers}]
     box values [um $x]um [um $y]um [um $x]um [um $y]um
-    magic::gencell sg13g2::$type $name w $finger l $length nf $fingers \
+    paint::generate $type $name w $finger l $length nf $fingers \
         conn_gates 1 botc 0 viasrc 0 viadrn 0 viagate 0
     # the PMOS cell carries its well around the device
     if {$type eq "sg13_hv_pmos"} {

@@ -16,13 +16,8 @@ proc bias::units {type width length order units rail} {
     return $placed
 }
 
-# Magic names a generated cell by a weak hash of its parameters, and a
-# device whose hash collides with an earlier one is drawn into that cell,
-# so each cell is renamed after its device
 proc bias::device {name type width length nets gate rail} {
-    set device [opamps::device $name $type $width $length 1 $nets $gate $rail 0.4]
-    cellname rename [instance list celldef $name] biasbank_$name
-    return $device
+    opamps::device $name $type $width $length 1 $nets $gate $rail 0.4
 }
 
 proc draw_biasbank {} {

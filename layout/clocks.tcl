@@ -197,7 +197,7 @@ proc clocks::resistor {name length x y} {
     set corner_x [um [expr {$x - $length / 2.0 - 0.99}]]
     set corner_y [um [expr {$y - 0.81}]]
     box values ${corner_x}um ${corner_y}um ${corner_x}um ${corner_y}um
-    magic::gencell sg13g2::rppd $name w 0.5 l $length bar 0
+    paint::generate rppd $name w 0.5 l $length bar 0
     select cell $name
     rotate 90
     select clear

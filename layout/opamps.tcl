@@ -36,8 +36,9 @@ proc opamps::check_wires {cell} {
 
 # a kit MOS whose diffusion starts at x and whose rail-side diffusion edge is
 # at base: its bottom edge when the gate bar is on top, its top edge when the
-# bar is below. Returns strip centres, strip ends and the gate pad.
-proc opamps::mos {name type width length fingers x base side} {
+# bar is below. The gate pad sits east of the strips, or west with pad west.
+# Returns strip centres, strip ends and the gate pad.
+proc opamps::mos {name type width length fingers x base side {pad east}} {
     set pmos [string match *pmos $type]
     set margin [expr {$pmos ? 0.62 : 0.0}]
     if {$side eq "top"} {
@@ -52,7 +53,7 @@ proc opamps::mos {name type width length fingers x base side} {
     set corner_x [um [expr {$x - $margin}]]
     set corner_y [um [expr {$bottom - $below}]]
     box values ${corner_x}um ${corner_y}um ${corner_x}um ${corner_y}um
-    magic::gencell sg13g2::$type $name w $width l $length nf $fingers \
+    paint::generate $type $name w $width l $length nf $fingers \
         conn_gates 1 viasrc 0 viadrn 0 viagate 0 {*}$options
 
     set pitch [expr {$length + 0.38}]
@@ -72,11 +73,18 @@ proc opamps::mos {name type width length fingers x base side} {
         set far [expr {$top - 0.07}]
         set step 1
     }
-    set gate_x [expr {[lindex $strips end] + 0.75}]
-    rect metal1 [lindex $strips end] [expr {$bar - 0.08}] $gate_x [expr {$bar + 0.08}]
+    if {$pad eq "east"} {
+        set from [lindex $strips end]
+        set gate_x [expr {$from + 0.75}]
+    } else {
+        set from [lindex $strips 0]
+        set gate_x [expr {$from - 0.75}]
+    }
+    rect metal1 $from [expr {$bar - 0.08}] $gate_x [expr {$bar + 0.08}]
     contact 1 2 $gate_x $bar
     return [dict create strips $strips near $near far $far step $step bar $bar \
-        gate_x $gate_x left $x right [expr {[lindex $strips end] + 0.15}] \
+        gate_x $gate_x left [expr {min($x, $gate_x - 0.2)}] \
+        right [expr {max([lindex $strips end] + 0.2, $gate_x + 0.2)}] \
         bottom $bottom top $top side $side]
 }
 
@@ -220,7 +228,7 @@ proc opamps::mim {name side x y} {
     set x [um $x]
     set y [um $y]
     box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::cap_cmim $name w $side l $side
+    paint::generate cap_cmim $name w $side l $side
     set plate [expr {$side + 1.2}]
     return [dict create x1 $x y1 $y x2 [expr {$x + $plate}] y2 [expr {$y + $plate}] \
         xc [expr {$x + $plate / 2.0}] yc [expr {$y + $plate / 2.0}]]
@@ -338,7 +346,7 @@ proc opamps::resistor {name length x y} {
     set corner_x [um [expr {$x - 0.81}]]
     set corner_y [um [expr {$y + $half - ($length + 1.98) / 2.0}]]
     box values ${corner_x}um ${corner_y}um ${corner_x}um ${corner_y}um
-    magic::gencell sg13g2::rppd $name w 0.5 l $length bar 0
+    paint::generate rppd $name w 0.5 l $length bar 0
 
     # Magic writes no EXTBlock over an rppd, and without it the deck sees
     # no resistor, so the block goes in as a mask hint of the cell

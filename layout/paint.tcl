@@ -1,5 +1,5 @@
 namespace eval paint {
-    namespace export um rect patch pin contact
+    namespace export um rect patch pin contact generate
 }
 
 # Magic's internal grid here is 5 nm
@@ -35,4 +35,14 @@ proc paint::contact {low high xc yc} {
             patch via$level $xc $yc 0.26 0.26
         }
     }
+}
+
+# a kit device from Magic's generator, placed at the box. Magic names the
+# generated cell by a short hash of its parameters and draws a later device
+# whose hash collides into the earlier cell, so each generated cell is renamed
+# after its instance and the cell being drawn.
+proc paint::generate {device name args} {
+    set parent [cellname list window]
+    magic::gencell sg13g2::$device $name {*}$args
+    cellname rename [instance list celldef $name] ${parent}_$name
 }

@@ -17,7 +17,7 @@ proc pixel::nmos {name width length fingers x y gate} {
     set corner_x [um $x]
     set corner_y [um [expr {$y - $below}]]
     box values ${corner_x}um ${corner_y}um ${corner_x}um ${corner_y}um
-    magic::gencell sg13g2::sg13_hv_nmos $name w $width l $length nf $fingers \
+    paint::generate sg13_hv_nmos $name w $width l $length nf $fingers \
         conn_gates $joined viasrc 0 viadrn 0 viagate 0 {*}$options
 }
 
@@ -35,7 +35,7 @@ proc pixel::nmos_across {name width length x y} {
 # deck's minimum MIM width to keep the schematic's 1.55 um
 proc pixel::mim {name side x y} {
     box values [um $x]um [um $y]um [um $x]um [um $y]um
-    magic::gencell sg13g2::cap_cmim $name w $side l $side wmin 1.14 lmin 1.14
+    paint::generate cap_cmim $name w $side l $side wmin 1.14 lmin 1.14
 }
 
 proc pixel::tie {x1 y1 x2 y2} {

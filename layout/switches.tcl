@@ -2,56 +2,10 @@ source [file join [file dirname [info script]] opamps.tcl]
 
 namespace eval switches {}
 
-# one device at a given x in the current row. Magic names a generated cell
-# by a weak hash of its parameters, and a second device whose hash collides
-# is drawn into the first one's cell, so each cell is renamed after its device
+# one device at a given x in the current row
 proc switches::place {x name args} {
     set opamps::cursor $x
-    set device [opamps::device $name {*}$args 0.4]
-    cellname rename [instance list celldef $name] cds_switch_$name
-    return $device
-}
-
-# like opamps::mos, with the gate pad on either side of the strips
-proc switches::mos {name type width length x base side pad} {
-    set pmos [string match *pmos $type]
-    set margin [expr {$pmos ? 0.62 : 0.0}]
-    if {$side eq "top"} {
-        set bottom $base
-        set below [expr {$pmos ? 0.62 : 0.18}]
-        set options {topc 1 botc 0}
-        set bar [expr {$base + $width + 0.22}]
-        set near [expr {$base + $width - 0.07}]
-        set far [expr {$base + 0.07}]
-        set step -1
-    } else {
-        set bottom [expr {$base - $width}]
-        set below [expr {$pmos ? 0.62 : 0.37}]
-        set options {topc 0 botc 1}
-        set bar [expr {$bottom - 0.22}]
-        set near [expr {$bottom + 0.07}]
-        set far [expr {$base - 0.07}]
-        set step 1
-    }
-    set corner_x [opamps::um [expr {$x - $margin}]]
-    set corner_y [opamps::um [expr {$bottom - $below}]]
-    box values ${corner_x}um ${corner_y}um ${corner_x}um ${corner_y}um
-    magic::gencell sg13g2::$type $name w $width l $length nf 1 \
-        conn_gates 1 viasrc 0 viadrn 0 viagate 0 {*}$options
-    cellname rename [instance list celldef $name] cds_switch_$name
-
-    set strips [list [expr {$x + 0.15}] [expr {$x + 0.15 + $length + 0.38}]]
-    if {$pad eq "east"} {
-        set from [lindex $strips end]
-        set gate_x [expr {$from + 0.75}]
-    } else {
-        set from [lindex $strips 0]
-        set gate_x [expr {$from - 0.75}]
-    }
-    opamps::rect metal1 $from [expr {$bar - 0.08}] $gate_x [expr {$bar + 0.08}]
-    opamps::contact 1 2 $gate_x $bar
-    return [dict create strips $strips near $near far $far step $step bar $bar gate_x $gate_x \
-        left [expr {min($x, $gate_x - 0.2)}] right [expr {max([lindex $strips end] + 0.2, $gate_x + 0.2)}]]
+    opamps::device $name {*}$args 0.4
 }
 
 # one device of the ADC gate in the current row: OUT strips rise to their
@@ -60,7 +14,7 @@ proc switches::mos {name type width length x base side pad} {
 proc switches::adc_device {name type width length x nets gate rail pad} {
     set base [dict get $opamps::row base]
     set side [dict get $opamps::row side]
-    set device [switches::mos $name $type $width $length $x $base $side $pad]
+    set device [opamps::mos $name $type $width $length 1 $x $base $side $pad]
     set strap [expr {$base + ($side eq "top" ? -0.56 : 0.56)}]
     set sample {}
     foreach strip [dict get $device strips] net $nets {
